@@ -1,0 +1,74 @@
+import dataclasses
+import sys
+
+from sense_bench import (CYCLE, PAE_FALL, WL_RISE, BenchError, Setting, bisect, pulse, report, search, two_reads,
+                         worst_magnitude)
+
+ROWS = 16
+# the array's estimate for one bitline: 40 um of Metal2 at 0.2 fF/um
+WIRE = "cwire_bl bl 0 8f\ncwire_blb blb 0 8f"
+LEVEL_STEPS = 7
+
+
+@dataclasses.dataclass
+class Trial:
+    one: bool
+    split_mv: float
+
+
+def cells(wordlines):
+    """16 bitcells on the column. Row 0 stores 1 and row 1 stores 0; wordlines maps a row to its source lines."""
+    lines = [f"xcell{row} bl blb wl{row} vdd 0 bitcell" for row in range(ROWS)]
+    lines.append(WIRE)
+    for row in range(ROWS):
+        lines.append(wordlines.get(row, f"vwl{row} wl{row} 0 0"))
+    stored = ["1" if row % 2 == 0 else "0" for row in range(ROWS)]
+    lines += [f".ic v(xcell{row}.q)={'{vdd}' if bit == '1' else 0} v(xcell{row}.qb)={0 if bit == '1' else '{vdd}'}"
+              for row, bit in enumerate(stored)]
+    return "\n".join(lines)
+
+
+def wordline(row, cycle, level, vdd):
+    start = cycle * CYCLE
+    return pulse(f"wl{row}", f"wl{row}", [(start + WL_RISE, level), (start + PAE_FALL, 0)], vdd)
+
+
+def trial(setting, name, code, polarity, level):
+    """Read the cell that stores the opposite bit with a full wordline, then the cell that stores polarity with its
+    wordline at level (a fraction of vdd), so that a weak cell gives a small split at SAE."""
+    vdd = setting.vdd
+    strong, weak = (1, 0) if polarity == 1 else (0, 1)
+    loads = cells({strong: wordline(strong, 0, 1, vdd), weak: wordline(weak, 1, level, vdd)})
+    first, second, split = two_reads(setting, name, vdd, setting.temp, code, loads)
+    if (first > vdd / 2) != (polarity == 0):
+        raise BenchError(f"{name}: the strong read before the trial was not decided correctly")
+    return Trial((second > vdd / 2) == (polarity == 1), abs(split))
+
+
+def least_split_mv(run_trial, steps=LEVEL_STEPS):
+    """The split at SAE of the weakest wordline level that still read correctly."""
+    low, high, at_low, at_high = bisect(run_trial, 0.2, 1.0, steps)
+    if at_high is None:
+        raise BenchError("no wordline level read correctly")
+    return at_high.split_mv
+
+
+def main():
+    setting = Setting()
+    code, flagged = search(setting, "search", cells({}).replace("{vdd}", "1.2"))
+    report("code", code)
+    report("flagged", int(flagged))
+    splits = []
+    for polarity in (1, 0):
+        count = iter(range(LEVEL_STEPS))
+        splits.append(least_split_mv(lambda level: trial(setting, f"polarity{polarity}_{next(count)}", code, polarity, level)))
+    report("split_one_mv", splits[0])
+    report("split_zero_mv", splits[1])
+    report("min_split_mv", worst_magnitude(splits))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"split bench: {error}")
