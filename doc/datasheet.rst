@@ -1,0 +1,81 @@
+Incaro line buffer datasheet
+============================
+
+The line buffer is a 16-word by 16-bit synchronous 6T SRAM in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to
+1.32 V and -20 to 85 C at 100 MHz. Each column senses with a trimmed pre-amplifier ahead of an inverter-pair latch,
+and every column has a 5-bit offset-binary trim code on its own pins.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - VPRE
+     - supply
+     - Precharge level, 0.85 V at every corner. It must source and sink bitline charge.
+   * - IBIAS
+     - input
+     - 10 uA reference current, sunk by the macro.
+   * - CLK
+     - input
+     - The rising edge starts a cycle. CLK must stay high until the self-timed pulse ends, about 3 ns at ss.
+   * - A0 to A3, WE, CAL, DIN0 to DIN15
+     - input
+     - Address, write enable, calibration cycle and write data. They are set up before the rising edge of CLK and
+       captured by latches that close on it.
+   * - TRIM<c>_0 to TRIM<c>_4
+     - input
+     - Trim code of column c, offset binary, bit 4 the most significant. Code 16 gives no correction, and a code one
+       step higher raises the column's offset by one step. The code must be stable from before the rising edge of
+       CLK until the self-timed pulse ends.
+   * - DOUT0 to DOUT15
+     - output
+     - Read data, valid one access time after the rising edge of CLK and held until the next read. DOUT = 1 when
+       V(BL) > V(BLB), that is when the cell holds 1.
+
+Operation
+---------
+
+Between cycles the bitlines are held at VPRE and equalized, the pre-amplifier's output is shorted to its mirror node,
+the latch is equalized and DOUT holds the last read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Cycle
+     - WE
+     - CAL
+     - What happens after the rising edge of CLK
+   * - read
+     - 0
+     - 0
+     - PAE rises, precharge opens, the addressed wordline rises, SAE fires the latch at least 1.0 ns later (ss) and
+       DOUT takes the addressed word.
+   * - write
+     - 1
+     - 0
+     - WDE pulls BL (data 0) or BLB (data 1) of every column to VSS while the addressed wordline is high. DOUT holds.
+   * - calibration
+     - 0
+     - 1
+     - A read in which no wordline rises. The bitlines are released equal, so DOUT gives the sign of each column's
+       offset: DOUT = 1 means that the offset is below zero and the code must rise.
+
+The trim code is found by the successive-approximation search of rtl/trim_search.sv, which runs five calibration
+cycles with the first trial at code 16 and keeps a trial bit while its column reads 1. It samples DOUT and changes
+TRIM and CAL on the falling edge of CLK, and flags every column that ends at code 0 or 31.
+
+Results
+-------
+
+The table of results, with the corner and the run that made each figure, is in the README. All figures are from
+schematic netlists. The sense column is not drawn yet, so no figure is from an extracted layout.

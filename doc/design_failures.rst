@@ -1,0 +1,168 @@
+Design failures
+===============
+
+Each entry is a failure met while the line buffer was designed, with its cause and its fix. Figures are from
+schematic simulations at the corner named.
+
+Sense column
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Gain of 10.6 dB at fs, 1.08 V, -20 C.
+     - The mirror's gate-source voltage and the trim current left 47 to 90 mV across the input pair, out of
+       saturation.
+     - Mirror PMOS widened to 8 um x 0.25 um in four fingers (W/L 32, 2 um2 instead of the planned 1 um2). The
+       doublet still lies at 1.9 GHz at ss.
+   * - A latch node stuck at 1.4 to 1.5 V.
+     - PMOS-only pass gates do not pass the mirror node's level of 0.5 to 0.8 V.
+     - Pass gates with both halves. The PMOS half opens on SAE itself, the NMOS half on SAE_N, and the latch foot
+       fires one inverter later.
+   * - Code 0 read 0 at tt with the bitlines equal.
+     - Trim units switched by PAE pumped their group nodes to 2.1 V as PAE rose and kicked MIR against the code,
+       and MIR idled near VDD, 0.45 V above its read level.
+     - The trim units stay on and a 1.85 uA keep-alive tail held MIR near its read level between reads. The
+       keep-alive tail was later taken out for the supply current (see below); the trim units alone keep MIR low
+       enough, and the trim's sign still holds at every corner. The trim units cost 4.2 uA a column between reads
+       and depart from the plan's tails that are on only while PAE is high.
+   * - A wrong decision at ff straight after the opposite decision.
+     - The hold latch's stack had Q on the upper device, so the SAE-gated lower device pulled Q down by about
+       90 mV on the side of the previous decision.
+     - Q drives the grounded device and the enable sits on top.
+   * - Held offset of 14 to beyond 24 mV at ss, 1.08 V, -20 C, though 27 C and 1.2 V trimmed well.
+     - When SAE fell, the pass gates put the latch nodes, still at the rails, straight back onto OUT and MIR, and
+       the always-on trim units pulled OUT 100 to 200 mV off MIR between reads while the OUT-MIR short, near
+       threshold at a 0.55 V common mode, could not hold it. Each read started with the last decision in it.
+     - When SAE falls the latch switches off, Q and Q_N are shorted and set to VDD for about 0.3 ns, and only then
+       do the pass gates rejoin. The steering takes the code only while PAE is high, so both legs carry equal trim
+       current between reads. The held offset fell to 8.4 mV at worst.
+   * - A bare short across Q and Q_N left 100 mV of the last decision at ss.
+     - At ss, 1.08 V, -20 C neither half of a switch conducts near half the supply.
+     - Q and Q_N are set to VDD as they are shorted.
+   * - The latch nodes lagged OUT and MIR by 40 to 50 mV at SAE.
+     - 0.3 um pass gates in the same dead zone near half the supply.
+     - PMOS halves of 1 um, which raised the output time constant from 1.0 to 1.29 ns at ss.
+   * - Second attempt at the held offset at ss, 1.08 V, -20 C: a smaller mirror (1 um2), a PMOS short with its
+       bulk at MIR, and a 2 fF capacitor from PAE to OUT were tried. The best left 9.7 mV in a sample, against
+       8.4 mV before, and all were taken out again.
+     - The residual is transient, not static (an operating point gives 0.13 mV). At PRE_N, MIR has covered only
+       half of its drop from the idle level, because the tail's foot idles at 0 V and charges as PAE rises, and OUT
+       then moves 2.5 to 3 times as far as MIR (the ratio of their capacitances) and recovers with the output time
+       constant. Between reads the short hardly conducts, so mismatch sets OUT - MIR to 20 or 30 mV. A capacitor
+       sized against the mirror's step over-corrects where the short does not conduct.
+     - Not found in this attempt.
+   * - Third attempt at the held offset at ss: the OUT-MIR short as two 3 um PMOS fingers with the well at MIR,
+       so that it conducts at the 0.55 V common mode, and half-size PMOS dummies in antiphase on OUT and MIR to
+       take back the charge that it releases. The offset run at ss gave 13.2 mV at worst, with 6 of 10 samples
+       beyond 6 mV, and the change was taken out again.
+     - The wide short adds about 5 fF of channel and well capacitance to OUT and MIR, and its release still leaves
+       the output off MIR by the mismatch of the two dummies and the short. The wider device made the transient
+       larger rather than smaller.
+     - Not found. The row stays open at 8.4 mV after three attempts; the next step is a circuit that samples the
+       pre-amplifier's own offset (auto-zero) rather than trimming it at 27 C and 1.2 V only.
+   * - Supply current of 448 uA at tt in continuous reads at 100 MHz against 400 uA, after the latch was made to
+       clear before it rejoins the pre-amplifier (352 uA before).
+     - A supply split of the current bench at tt put 289 uA in the 16 columns: 100 uA static (4.2 uA of trim units
+       and a 1.85 uA keep-alive tail a column) and 8.3 uA a column in the latch, 5.9 uA of it in the gates that
+       sequence the clear (SAE_N, LATE, PASS, FIRE and EQ), which all 16 columns toggle every read. The control
+       block took 111 uA, the decoder 10 uA, the input latches 5 uA and VPRE 33 uA.
+     - The keep-alive tail was removed, the sequencing gates, the EQ pull-up and the DOUT driver were made smaller,
+       and the PAE gates of the trim steering were halved. In the sign-off run of commit 1716a56 the current bench
+       gave 388 uA at tt, the held offset stayed at 8.4 mV at worst at ss, and the output time constant at ss rose
+       from 1.29 to 1.39 ns with the 2 uA less tail. A NAND3 that starts EQ on FIRE_N and a smaller FIRE gate
+       were tried and left 9 to 12 mV of held offset at ss, so they were not kept.
+   * - Output time constant of 1.0 ns at ss against 0.45 ns.
+     - About 13 to 15 fF at the output (mirror and pair drains, trim switches, latch) against a gain-bandwidth of
+       2.1 to 2.4 GHz. At 18 dB the budget needs about 2.8 GHz.
+     - Not fixed. The split and access rows are met with it. A larger tail or a smaller output load is the next
+       step.
+
+Bitcell, precharge and write
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Leakage of 2.1 nA a cell at ff, 85 C, 1.32 V against the stretch row's 500 pA.
+     - A minimum sg13_lv NMOS alone leaks 0.53 nA there, and in this model the leakage rises with channel length
+       (2.6 nA at 0.25 um), so longer devices make it worse.
+     - Not fixed. The stretch row is printed as unmet.
+   * - Read margin fell from 182 to 141 mV (mean, fs, 85 C) with a long pull-up meant to ease writes.
+     - A weaker pull-up lowers the high side of the butterfly.
+     - Minimum pull-up kept; writes still flip in 0.34 ns at the worst corner.
+   * - The bitlines were kicked about 50 mV above VPRE as PRE_N rose.
+     - Gate-drain overlap of 2 um precharge devices.
+     - Precharge narrowed to 1.5 um, which kicks 37 mV at ss and still restores a write in 0.83 ns.
+   * - The first read noise margin script printed 0 mV.
+     - It split the two eyes at the diagonal with the wrong sign.
+     - The eyes are split at the rising zero crossing of the gap between the curves, the metastable point.
+   * - Every cell settled at 0.55 V in a check of the array.
+     - An operating point ignores .ic, and a symmetric cell settles at its metastable point.
+     - The check runs a short transient from .ic.
+
+Control and decoder
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PRE_N stayed high until CLK fell at ss (pulse 7.4 ns, 4 order errors), though tt passed.
+     - The inner node of a delay pair had the same name as the PRE_N window's inverter output, so two inverters
+       drove one net as a latch.
+     - Delay pairs' inner nodes have names of their own.
+   * - WDE fell before the wordline had closed in a write.
+     - The row driver closed the wordline slowly, and the write window's end trailed the wordline's by one short
+       stage.
+     - Row driver resized (NAND3 pull-up 1 um, WL pull-down 2 um) and a long-channel stage put before the end of
+       the write window.
+   * - CLK to PAE of about 0.2 ns at ss against 0.15 ns.
+     - Symmetric gates between the pin and PAE.
+     - A skewed NAND2 from the pin and a 12 um PMOS driver (0.13 ns at ss).
+   * - SAE fell less than 0.2 ns after PRE_N at tt and ff.
+     - The end of the sense window was too close to the end of the precharge window.
+     - A longer stage before the end of the sense window, and a shorter one from SAE to the wordline's fall.
+   * - The pulse lasted 3.26 ns at ss.
+     - Too many stages in the chain.
+     - WLEN taken one stage earlier, and the wordline-to-SAE chain cut from seven stages to six.
+
+Benches and tools
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Netlists of hierarchical schematics had every child missing.
+     - The kit's xschemrc reads the kit's name from the environment, where another kit was set, and stopped.
+     - The project's xschemrc sets the kit's name before it reads the kit's file, and the Makefile fails on a
+       netlist with a missing child.
+   * - The trim search took two decisions on every clock edge.
+     - An adc_bridge with different low and high thresholds passes through an unknown state, so each edge of the
+       clock was seen twice.
+     - The bridges into the search have one threshold at half the supply.
+   * - The search never ended in time and its codes arrived 1 ns late.
+     - d_cosim delays its outputs by 1 ns by default.
+     - The search's output delay is set to 0.5 ns, which stands for the routed flops and output buffers, and TRIM
+       changes on the falling edge of the clock.
+   * - An access run of 50 ns took 11 minutes.
+     - ngspice limits its largest time step to the print step, which was 10 ps.
+     - Macro benches use a 100 ps print step; the time step still shrinks at every edge.
+   * - Comparisons in ngspice's control language gave wrong counts.
+     - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
+     - Benches use gt, lt and explicit branches.

@@ -1,0 +1,111 @@
+# Incaro line buffer
+
+Incaro is a 16-word by 16-bit synchronous 6T SRAM line buffer for the readout of an image sensor, built in IHP
+SG13G2 with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C). Each column senses its bitlines with an NMOS
+pre-amplifier (PMOS current-mirror load, mirrored tail) ahead of an inverter-pair latch. A 5-bit offset-binary trim
+steers tail current between the mirror legs, so the column reads correctly from a bitline split of a few millivolts
+and the wordline pulse stays short.
+
+```
+            A[3:0] WE CAL   CLK             DIN[15:0]       TRIM0..15[4:0]
+               |             |                  |                 |
+          input_latch     control -PRE_N,PAE,WLEN,SAE,WDE-+       |
+               |             |                  |          |      |
+           predecoder ---- row_driver x16 --WL--+          |      |
+                                         |                 |      |
+                         array: bitcell x256 (16 rows x 16 columns)
+                                         |  BL, BLB (x16)
+                              write_driver x16
+                              sense_column x16 = precharge + preamp + trim_dac + sense_latch
+                                         |
+  VPRE ---> precharge          IBIAS --> bias ---VBN---> preamp tails, trim units
+                                         |
+                                     DOUT[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 with the
+kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of commit
+1716a56 (63 minutes wall, 369 CPU minutes on 8 cores). The corners are tt (1.20 V, 27 C), ss (1.08 V, -20 C), ff
+(1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked "extracted" in the
+specification are held to the schematic until the sense column is drawn, and the list of open items says so.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
+| Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
+| A word of its own in every row, bit errors | 0 | 0 | tt | met |
+| Read access, clock edge to DOUT | at most 3.5 ns | 2.75 ns | ss | met |
+| Minimum split read correctly after trim | at most 40 mV | 18.6 mV | ss, sample 10 | met |
+| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.41 mV | ss, sample 7 | open (signoff/pending) |
+| Sense offset before trim, 27 C, 1.2 V | printed | 17.9 mV | ss, sample 5 (50 samples from 0.59 mV) | printed |
+| Pre-amplifier differential gain | at least 18 dB | 20.3 dB | sf | met |
+| Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
+| Supply current, continuous reads at 100 MHz | at most 400 uA | 388 uA | tt | met |
+| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 225 nA | ff | missed (stretch) |
+| Readable split (stretch) | at most 25 mV | 18.6 mV | ss, sample 10 | met (stretch) |
+
+The project holds more rows of its own: decoder addressing at every corner, the order of the control sequence,
+wordline to SAE at ss, writes from the opposite stored bit, write and restore times, the cell read current, the
+trim's sign, and the pre-amplifier's doublet and output time constant. The sign-off run prints them all.
+
+## Getting started
+
+On a fresh machine with the kit under PDK_ROOT, the first command installs what the project needs and reads the
+macro at the typical corner (the access bench: writes, then reads, clock edge to DOUT); the second builds
+everything from source, runs the tests and signs off.
+
+```
+make setup read
+make test
+```
+
+`make test` runs the pytest tests and then `signoff run signoff/line_buffer.toml`, and prints the list of open
+items, signoff/pending. `bash .ci/run` does the same from an empty HOME, as CI does.
+
+The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner
+and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending with its reason. It also needs ngspice 45 with OSDI and
+d_cosim, xschem, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP SG13G2 kit.
+
+## Design
+
+| block | source | contents |
+|---|---|---|
+| bitcell | cells/bitcell.sch | 6T cell, pull-down 0.5 um, access 0.3 um, pull-up 0.15 um (cell ratio 1.7) |
+| precharge | cells/precharge.sch | 1.5 um PMOS to VPRE on each bitline and a 1 um PMOS equalizer |
+| preamp | cells/preamp.sch | NMOS pair 4 um x 0.5 um (2 um2), PMOS mirror 8 um x 0.25 um, 20 uA tail switched by PAE, output shorted to the mirror node while PRE_N is low |
+| trim_dac | cells/trim_dac.sch | 31 switched units and one fixed unit of 0.13 uA, steered to the output or the mirror leg by T4..T0 |
+| sense_latch | cells/sense_latch.sch | pass gates that isolate as SAE rises, inverter-pair latch, hold latch and DOUT driver |
+| sense_column | cells/sense_column.sch | precharge, preamp, trim_dac and sense_latch of one column |
+| write_driver | cells/write_driver.sch | NMOS stacks that pull BL (DIN = 0) or BLB (DIN = 1) to VSS while WDE is high |
+| input_latch | cells/input_latch.sch | static latch, transparent while the internal clock is low |
+| predecoder | cells/predecoder.sch | 2-to-4 predecoder |
+| row_driver | cells/row_driver.sch | NAND3 of two predecoded lines and WLEN, wordline driver |
+| control | cells/control.sch | clock buffer and a tapped long-channel delay chain whose windows give PAE, PRE_N, WLEN, SAE and WDE |
+| bias | cells/bias.sch | IBIAS diode, rppd and cap_cmim filter on VBN |
+| array | netlist/array.spice | 16 x 16 bitcells with estimated wire loads |
+| decoder | netlist/decoder.spice | two predecoders and 16 row drivers |
+| line_buffer | netlist/line_buffer.spice | the macro |
+
+The leaf schematics, the array, the macro and the macro benches are typed out by the scripts in scripts/, which are
+committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
+build/cells/, and signoff simulates only those netlists.
+
+In a read the rising edge of CLK raises PAE while precharge still holds the bitlines, then PRE_N rises, the short
+across the pre-amplifier opens and the wordline rises. SAE rises at least 1.0 ns after the wordline at ss, the pass
+gates isolate the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when V(BL) > V(BLB)). A write
+replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
+the rising edge of CLK until the self-timed pulse ends, about 3 ns after it at ss.
+
+The trim search (rtl/trim_search.sv) is a successive approximation over all columns in five steps, the first trial
+at code 16. It keeps a trial bit while the column reads 1, samples DOUT and changes TRIM and CAL on the falling edge
+of the clock, and flags every column that ends at code 0 or 31. The offset and split benches run it against one
+sense column through ngspice's d_cosim at 27 C and 1.2 V, then hold the code found.
+
+## Documents
+
+- doc/datasheet.rst: ports, operation and results.
+- doc/design_review.rst: the cases found in the plan, their fixes and the runs that cover them.
+- doc/design_failures.rst: the failures met in design, with their causes and fixes.
