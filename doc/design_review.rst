@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and who worked concrete cases through it by
-hand from the kit's model cards. A second review of the plan added cases S1 to S3. No simulation was run in either
-review. Each case below held for the plan, and the plan was changed as its fix says.
+Before design, the specification, the architecture and the limits were read for three kinds of failure (ordinary
+operation; limits, errors and mode changes; budgets), with concrete cases worked through the plan by hand from the
+kit's model cards (R1 to R7). A second reading of the plan added S1 to S3. No simulation was run in either. Each case
+below held for the plan, and the plan was changed as its fix says; the last column names the test or run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
