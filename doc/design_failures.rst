@@ -72,7 +72,7 @@ Sense column
        sequence the clear (SAE_N, LATE, PASS, FIRE and EQ), which all 16 columns toggle every read. The control
        block took 111 uA, the decoder 10 uA, the input latches 5 uA and VPRE 33 uA.
      - The keep-alive tail was removed, the sequencing gates, the EQ pull-up and the DOUT driver were made smaller,
-       and the PAE gates of the trim steering were halved. In the sign-off run of commit 1716a56 the current bench
+       and the PAE gates of the trim steering were halved. In the sign-off run of this release the current bench
        gave 388 uA at tt, the held offset stayed at 8.4 mV at worst at ss, and the output time constant at ss rose
        from 1.29 to 1.39 ns with the 2 uA less tail. A NAND3 that starts EQ on FIRE_N and a smaller FIRE gate
        were tried and left 9 to 12 mV of held offset at ss, so they were not kept.

@@ -26,9 +26,9 @@ and the wordline pulse stays short.
 ## Results
 
 Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 with the
-kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of commit
-1716a56 (63 minutes wall, 369 CPU minutes on 8 cores). The corners are tt (1.20 V, 27 C), ss (1.08 V, -20 C), ff
-(1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked "extracted" in the
+kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this
+release, which takes about an hour of wall time and six CPU hours on 8 cores. The corners are tt (1.20 V, 27 C),
+ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked "extracted" in the
 specification are held to the schematic until the sense column is drawn, and the list of open items says so.
 
 | Row | Limit | Worst | Where | Status |
