@@ -163,6 +163,12 @@ Benches and tools
    * - An access run of 50 ns took 11 minutes.
      - ngspice limits its largest time step to the print step, which was 10 ps.
      - Macro benches use a 100 ps print step; the time step still shrinks at every edge.
+   * - The whole sign-off run took 63 and 120 minutes of wall time on 8 cores in two runs of the same circuits,
+       against an aim of 30 minutes.
+     - The ten macro pattern runs (checkerboard and inverse at five corners) took about 22 minutes each in the
+       faster run and 34 to 50 minutes in the slower, and the words run at tt starts last.
+     - Not fixed yet: a shorter pattern, or a macro bench that keeps a read at each corner and moves the
+       all-words check to a column bench, comes next.
    * - Comparisons in ngspice's control language gave wrong counts.
      - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
      - Benches use gt, lt and explicit branches.

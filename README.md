@@ -27,9 +27,12 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 with the
 kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this
-release, which takes about an hour of wall time and six CPU hours on 8 cores. The corners are tt (1.20 V, 27 C),
-ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked "extracted" in the
-specification are held to the schematic until the sense column is drawn, and the list of open items says so.
+release's circuits and benches, which took 120 minutes of wall time on 8 cores; its slowest run, the checkerboard
+at fs, took 50 minutes of the 60 that the sign-off configuration allows a macro run, and an earlier run of the same
+circuits on the same kind of machine took 63 minutes in all. The corners are tt (1.20 V, 27 C), ss (1.08 V,
+-20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked
+"extracted" in the specification are held to the schematic until the sense column is drawn, and the list of open
+items says so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
