@@ -1,8 +1,8 @@
 import dataclasses
 import sys
 
-from sense_bench import (CYCLE, PRE_FALL, PRE_RISE, BenchError, Setting, flip_point, pulse, report, search, two_reads,
-                         worst_magnitude)
+from sense_bench import (CYCLE, PRE_FALL, PRE_RISE, BenchError, Column, Setting, change, flip_point, pulse, report,
+                         search, worst_magnitude)
 
 # bitline load and the coupling that injects the split into the floating bitlines
 LOADS = "cbl bl 0 40f\ncblb blb 0 40f\ncinject_bl inject_bl bl 10f\ncinject_blb inject_blb blb 10f"
@@ -17,30 +17,35 @@ class Trial:
     split_mv: float
 
 
-def injection(first_mv, second_mv, vdd):
-    """Sources that step the bitlines apart after precharge opens, in each of two cycles, and back while it holds."""
-    lines = []
+def injection_steps(first_mv, second_mv, vdd):
+    """{node: steps} that step the bitlines apart after precharge opens, in each of two cycles, and back while it
+    holds."""
+    steps = {}
     for node, sign in (("inject_bl", 0.5), ("inject_blb", -0.5)):
-        points = []
+        steps[node] = []
         for k, split in enumerate((first_mv, second_mv)):
             step = sign * split / 1000 / COUPLING / vdd
-            points += [(k * CYCLE + PRE_RISE + 0.15, step), (k * CYCLE + PRE_FALL + 0.3, 0)]
-        lines.append(pulse(node, node, points, vdd))
-    return "\n".join(lines)
+            steps[node] += [(k * CYCLE + PRE_RISE + 0.15, step), (k * CYCLE + PRE_FALL + 0.3, 0)]
+    return steps
 
 
-def trial(setting, name, code, vdd, temp, split_mv):
+def injection(first_mv, second_mv, vdd):
+    return "\n".join(pulse(node, node, steps, vdd) for node, steps in injection_steps(first_mv, second_mv, vdd).items())
+
+
+def trial(column, name, split_mv):
     """One read at split_mv straight after the opposite decision. The split is the one found at SAE."""
     opposite = -OPPOSITE_MV if split_mv >= 0 else OPPOSITE_MV
-    first, second, split = two_reads(setting, name, vdd, temp, code, LOADS + "\n" + injection(opposite, split_mv, vdd))
-    if (first > vdd / 2) != (opposite > 0):
+    steps = injection_steps(opposite, split_mv, column.vdd)
+    first, second, split = column.two_reads([change(node, steps[node], column.vdd) for node in steps])
+    if (first > column.vdd / 2) != (opposite > 0):
         raise BenchError(f"{name}: the opposite read at {opposite} mV was not decided as such")
-    return Trial(second > vdd / 2, split)
+    return Trial(second > column.vdd / 2, split)
 
 
 def offset_mv(setting, label, code, vdd, temp, range_mv, steps):
-    count = iter(range(steps))
-    value = flip_point(lambda split: trial(setting, f"{label}_{next(count)}", code, vdd, temp, split), range_mv, steps)
+    with Column(setting, label, vdd, temp, code, LOADS + "\n" + injection(0, 0, vdd)) as column:
+        value = flip_point(lambda split: trial(column, label, split), range_mv, steps)
     if abs(value) >= range_mv:
         print(f"note: the offset of {label} lies beyond {value:g} mV")
     return value

@@ -21,6 +21,10 @@ PRE_FALL = 1.9
 SAE_FALL = 2.3
 CLOCK_FALL = 2.6
 EDGE = 0.1
+# largest time step, ns: 5 ps moved a flip point by less than 0.001 mV from 10 ps, while 20 and 50 ps moved it by
+# up to 0.5 mV and changed a search's code
+STEP = 0.01
+TROUBLE = r"(?im)^.*(error|timestep too small|aborted|singular matrix).*$"
 
 
 class BenchError(Exception):
@@ -67,14 +71,72 @@ def simulate(setting, name, body, wanted):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, capture_output=True, text=True)
     (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
-    trouble = re.search(r"(?im)^.*(error|timestep too small|aborted|singular matrix).*$", text)
+    trouble = re.search(TROUBLE, text)
     if done.returncode != 0 or trouble:
         raise BenchError(f"ngspice failed in {deck}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
+    return figures(text, wanted, deck)
+
+
+def figures(text, wanted, where):
     found = values(text)
     absent = [key for key in wanted if not math.isfinite(found.get(key, math.nan))]
     if absent:
-        raise BenchError(f"{deck} printed no value for {', '.join(absent)}")
+        raise BenchError(f"{where} printed no value for {', '.join(absent)}")
     return {key: found[key] for key in wanted}
+
+
+class Session:
+    """One ngspice process in pipe mode that holds one deck, so that the trials of a search pay for loading the
+    models and the netlist once. Each call sends commands and reads up to a mark that it echoes last."""
+
+    def __init__(self, setting, name, netlist):
+        self.name = name
+        self.count = 0
+        deck = setting.folder / f"{name}.sp"
+        deck.write_text(f"{name}\n{setting.models()}\n.include {setting.netlist}\n{netlist}\n.end\n")
+        self.log = (setting.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=setting.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run(["set num_threads=1", f"source {deck.name}"], [])
+
+    def run(self, commands, wanted):
+        self.count += 1
+        mark = f"{self.name}_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice stopped in {self.name}") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.write("".join(lines))
+            raise BenchError(f"ngspice stopped in {self.name} before it finished")
+        text = "".join(lines)
+        self.log.write(text)
+        trouble = re.search(TROUBLE, text)
+        if trouble:
+            raise BenchError(f"ngspice failed in {self.name}: {trouble[0].strip()}")
+        return figures(text, wanted, self.name)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def bisect(reads_one, low, high, steps):
@@ -112,14 +174,24 @@ def worst_magnitude(numbers):
     return max(abs(number) for number in numbers)
 
 
-def pulse(name, node, points, vdd, level=0.0):
-    """A PWL source through 50 ohm: points are (ns, level 0..1) with 100 ps edges, from the starting level."""
+def points(steps, vdd, level=0.0):
+    """PWL points from a starting level: steps are (ns, level 0..1), each with a 100 ps edge."""
     text = [f"0 {level * vdd:.4f}"]
-    for time, new in points:
+    for time, new in steps:
         text.append(f"{time:.4f}n {level * vdd:.4f}")
         text.append(f"{time + EDGE:.4f}n {new * vdd:.4f}")
         level = new
-    return f"v{name} {name}_source 0 pwl({' '.join(text)})\nr{name} {name}_source {node} 50"
+    return " ".join(text)
+
+
+def pulse(name, node, steps, vdd, level=0.0):
+    """A PWL source through 50 ohm."""
+    return f"v{name} {name}_source 0 pwl({points(steps, vdd, level)})\nr{name} {name}_source {node} 50"
+
+
+def change(name, steps, vdd, level=0.0):
+    """The command that gives the source of pulse(name, ...) new points; keep their number the same."""
+    return f"alter @v{name}[pwl] = [ {points(steps, vdd, level)} ]"
 
 
 def control_sources(vdd, cycles, wordline=None):
@@ -154,28 +226,47 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def two_reads(setting, name, vdd, temp, code, loads):
-    """Two read cycles of the column at one supply and temperature: (DOUT after the first and after the second
-    read, in volts, and the split at the second SAE, in mV)."""
-    body = "\n".join([
-        COLUMN,
-        supplies(vdd, setting.vpre),
-        control_sources(vdd, 2),
-        loads,
-        trim_sources(code, vdd),
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        ".control",
-        "set num_threads=1",
-        f"tran 10p {2 * CYCLE}n",
-        f"meas tran first find v(dout) at={CYCLE - 0.3}n",
-        f"meas tran second find v(dout) at={2 * CYCLE - 0.3}n",
-        "let difference = v(bl) - v(blb)",
-        f"meas tran split find difference at={CYCLE + SAE_RISE + 0.05}n",
-        ".endc",
-    ])
-    found = simulate(setting, name, body, ["first", "second", "split"])
-    return found["first"], found["second"], found["split"] * 1000
+class Column:
+    """The column in a session of two read cycles at one supply, temperature and code; each trial changes the
+    sources named in its commands. loads holds the deck lines that hold the bitlines."""
+
+    def __init__(self, setting, name, vdd, temp, code, loads):
+        self.vdd = vdd
+        netlist = "\n".join([
+            COLUMN,
+            supplies(vdd, setting.vpre),
+            control_sources(vdd, 2),
+            loads,
+            trim_sources(code, vdd),
+            f".param vdd={vdd}",
+            f".temp {temp}",
+        ])
+        self.session = Session(setting, name, netlist)
+        self.trials = 0
+
+    def two_reads(self, changes):
+        """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV)."""
+        self.trials += 1
+        first, second, split = (f"{what}_{self.trials}" for what in ("first", "second", "split"))
+        found = self.session.run([
+            *changes,
+            f"tran 10p {2 * CYCLE}n 0 {STEP}n",
+            f"meas tran {first} find v(dout) at={CYCLE - 0.3}n",
+            f"meas tran {second} find v(dout) at={2 * CYCLE - 0.3}n",
+            "let difference = v(bl) - v(blb)",
+            f"meas tran {split} find difference at={CYCLE + SAE_RISE + 0.05}n",
+            "destroy all",
+        ], [first, second, split])
+        return found[first], found[second], found[split] * 1000
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 COLUMN = "xcolumn bl blb pre_n pae sae t0 t1 t2 t3 t4 dout vpre vbn vdd 0 sense_column\ncdout dout 0 10f"
@@ -211,7 +302,7 @@ def search(setting, name, loads):
         ".temp 27",
         ".control",
         "set num_threads=1",
-        f"tran 10p {cycles * CYCLE}n",
+        f"tran 10p {cycles * CYCLE}n 0 {STEP}n",
         *(f"meas tran bit{bit} find v(t{bit}) at={cycles * CYCLE - 0.2}n" for bit in range(5)),
         f"meas tran done_v find v(done) at={cycles * CYCLE - 0.2}n",
         f"meas tran flag_v find v(flag) at={cycles * CYCLE - 0.2}n",

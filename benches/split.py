@@ -1,8 +1,8 @@
 import dataclasses
 import sys
 
-from sense_bench import (CYCLE, PAE_FALL, WL_RISE, BenchError, Setting, bisect, pulse, report, search, two_reads,
-                         worst_magnitude)
+from sense_bench import (CYCLE, PAE_FALL, WL_RISE, BenchError, Column, Setting, bisect, change, pulse, report,
+                         search, worst_magnitude)
 
 ROWS = 16
 # the array's estimate for one bitline: 40 um of Metal2 at 0.2 fF/um
@@ -28,18 +28,18 @@ def cells(wordlines):
     return "\n".join(lines)
 
 
-def wordline(row, cycle, level, vdd):
-    start = cycle * CYCLE
-    return pulse(f"wl{row}", f"wl{row}", [(start + WL_RISE, level), (start + PAE_FALL, 0)], vdd)
+def wordline_steps(first, second):
+    """A wordline pulse in each of two cycles, at the levels first and second (fractions of vdd, 0 for none)."""
+    return [(WL_RISE, first), (PAE_FALL, 0), (CYCLE + WL_RISE, second), (CYCLE + PAE_FALL, 0)]
 
 
-def trial(setting, name, code, polarity, level):
+def trial(column, name, polarity, level):
     """Read the cell that stores the opposite bit with a full wordline, then the cell that stores polarity with its
     wordline at level (a fraction of vdd), so that a weak cell gives a small split at SAE."""
-    vdd = setting.vdd
+    vdd = column.vdd
     strong, weak = (1, 0) if polarity == 1 else (0, 1)
-    loads = cells({strong: wordline(strong, 0, 1, vdd), weak: wordline(weak, 1, level, vdd)})
-    first, second, split = two_reads(setting, name, vdd, setting.temp, code, loads)
+    levels = {strong: (1, 0), weak: (0, level)}
+    first, second, split = column.two_reads([change(f"wl{row}", wordline_steps(*levels[row]), vdd) for row in (0, 1)])
     if (first > vdd / 2) != (polarity == 0):
         raise BenchError(f"{name}: the strong read before the trial was not decided correctly")
     return Trial((second > vdd / 2) == (polarity == 1), abs(split))
@@ -58,10 +58,11 @@ def main():
     code, flagged = search(setting, "search", cells({}).replace("{vdd}", "1.2"))
     report("code", code)
     report("flagged", int(flagged))
+    idle = {row: pulse(f"wl{row}", f"wl{row}", wordline_steps(0, 0), setting.vdd) for row in (0, 1)}
     splits = []
-    for polarity in (1, 0):
-        count = iter(range(LEVEL_STEPS))
-        splits.append(least_split_mv(lambda level: trial(setting, f"polarity{polarity}_{next(count)}", code, polarity, level)))
+    with Column(setting, "trials", setting.vdd, setting.temp, code, cells(idle)) as column:
+        for polarity in (1, 0):
+            splits.append(least_split_mv(lambda level: trial(column, f"polarity {polarity}", polarity, level)))
     report("split_one_mv", splits[0])
     report("split_zero_mv", splits[1])
     report("min_split_mv", worst_magnitude(splits))

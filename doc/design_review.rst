@@ -1,6 +1,9 @@
 Design review
 =============
 
+Review of the plan
+------------------
+
 Before design, the specification, the architecture and the limits were read for three kinds of failure (ordinary
 operation; limits, errors and mode changes; budgets), with concrete cases worked through the plan by hand from the
 kit's model cards (R1 to R7). A second reading of the plan added S1 to S3. No simulation was run in either. Each case
@@ -84,3 +87,113 @@ covers it.
        and changes TRIM and CAL on the falling edge.
      - offset and split benches (the search runs through d_cosim with TRIM changing on the falling edge); the flow's
        input and output delays are pending with the trim flow
+
+Review of the first circuit and of the plan for the drawn column
+----------------------------------------------------------------
+
+The first circuit was read as netlists and waveforms and run again: the offset bench at ss with the locked ten
+samples and twenty more, the gain and control benches at every corner, a sense column read at ss and at tt with its
+inner nodes saved, the checkerboard at ss, 1.08 V, 85 C and at ff, 1.08 V, 85 C, the access bench at ss, 85 C, random
+read and write sequences at 100 MHz, and a 30 ns cut of the checkerboard under four solver settings (R8 to R15). The
+plan for the corners and the drawn column was then read for faults between its parts, against the budgets and at
+mode changes, with no simulation (R16 to R20). The cases below are the review's; the fix column says what the
+project has built so far, and a case whose fix is not built stands in signoff/pending or is named open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At ss (1.08 V, -20 C) OUT and MIR idle near 0.6 V, where neither half of the 0.3 um short conducts, so 15 mV
+       of the last decision is still between them when the next read starts, and the output time constant of
+       1.39 ns leaves the decision to the latch and the short's release.
+     - fatal
+     - Planned: a reset that equalizes OUT and MIR at every corner, a few femtofarads of latch on OUT and the output
+       time constant within 0.45 ns at every corner. Not built yet.
+     - open: offset_trimmed_mv and preamp_tau_ns in signoff/pending; the memory row is not built yet
+   * - R9
+     - Between reads all 32 trim units sink through the mirror diode, 4.2 uA a column, and the units are 0.15 by
+       5 um while the tail's fingers are 0.15 by 0.5 um, so the trim-to-tail ratio moves with process and
+       temperature.
+     - serious
+     - Planned: slices of the tail's length fed from VBN and switched off with the tail by PAE. Not built yet; the
+       units of each trim bit are now one device with one finger a unit, which keeps the nominal circuit and
+       draws its mismatch once a bit.
+     - open: the leakage bench still prints the idle trim current in the standby current
+   * - R10
+     - The offset and split benches drive PAE, PRE_N, SAE and the wordline from ideal sources with one timing at
+       every corner, while the control block gives a shorter wordline-to-SAE window at ff, tt and fs.
+     - serious
+     - Planned: the column benches driven by the control block on transistors. Not built yet.
+     - open
+   * - R11
+     - The offset bisection reads each positive trial after a 0 and each negative trial after a 1, so decision
+       memory shifts or hides the offset.
+     - serious
+     - Planned: the flip point found after a 1 and after a 0, and their difference printed as memory_mv. Not built
+       yet.
+     - open
+   * - R12
+     - The sign-off run took 6510 and 7224 s against CI's 7200 s; eleven macro transients of 35 to 50 minutes each
+       run in two waves.
+     - fatal for landing
+     - Built so far: the macro benches' operating point starts with gmin stepping (a quarter to a third of its
+       former time), the trim units of each bit are one device (4,600 to 4,184 devices in the macro), the column benches
+       keep one ngspice process for each search, and VPRE has its decoupling. Planned: shared latch sequencing in
+       control and fewer devices a column.
+     - the CPU and wall time of each bench in the README, from the sign-off run of .ci/run
+   * - R13
+     - The doublet and output time constant rows hold at ss alone, but both are worst at the hot corners.
+     - serious
+     - Planned: the rows at every corner. Not built yet; the gain bench prints both at every corner.
+     - open: preamp_tau_ns in signoff/pending
+   * - R14
+     - 388 uA against the 400 uA supply limit at tt.
+     - moderate
+     - Planned: the goal of 320 uA with the idle trim current removed. Not built yet.
+     - open: supply_ua row
+   * - R15
+     - Each leaf schematic is written by a Python generator.
+     - style
+     - Planned: the schematics drawn in xschem as the sources. Not built yet.
+     - open
+   * - R16
+     - With no column current between reads, OUT and MIR drift toward VDD, and the reset opens 0.15 to 0.2 ns after
+       the tail turns on, before they reach their read level.
+     - fatal
+     - Planned: OUT and MIR within 50 mV of their read level when the reset opens, printed by the offset bench.
+       Not built yet.
+     - open
+   * - R17
+     - Magic's netlist can carry one device a finger, so the drawn column could add a quarter to the macro's
+       devices, and the plan's benches summed to more than its CPU budget.
+     - serious
+     - Planned: long devices with few fingers or an extraction with parallel fingers merged, and one ss checkerboard
+       timed on the extracted macro before the layout is frozen. Not built yet.
+     - open: sense_column_layout in signoff/pending
+   * - R18
+     - A trial in the same process could see a new mismatch draw.
+     - not a fault
+     - None needed: a run is one sample and keeps its mismatch across alterations. The column benches now run each
+       search's trials in one ngspice process, and a flip point found in one process matched the one found with a
+       process for each trial to the four digits printed at tt, samples 7 and 8.
+     - offset and split benches
+   * - R19
+     - Trim slices cut like tail fingers cannot give a matched 1.5 mV step; a slice small enough has about 27%
+       sigma and one column in four would not be monotonic.
+     - serious
+     - Planned: slices of the tail's length sized for matching, and a DC bench of the DAC at all 32 codes with a
+       DNL row. Not built yet.
+     - open
+   * - R20
+     - 0.45 ns at 18 dB needs a 2.8 GHz gain-bandwidth, about twice the tail current, beyond the 320 uA goal; the
+       split bench's seven wordline levels leave 13 to 25% of its figure.
+     - serious
+     - Planned: tail current, OUT capacitance and supply current set together at sf and ff; the split resolved to
+       5%. Not built yet.
+     - open: preamp_tau_ns in signoff/pending

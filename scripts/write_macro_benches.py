@@ -35,15 +35,23 @@ def pwl(levels):
     return "pwl(" + " ".join(points) + ")"
 
 
+def transient(stop):
+    """With 512 cell nodes held, Newton's first hundred iterations on the operating point never converged and took
+    three quarters of its time, so the operating point starts with gmin stepping."""
+    return ["", ".option noopiter", f".tran 100p {stop:g}n"]
+
+
 def fixture(cycles, clocked=True):
     """The macro with every pin driven through 50 ohm with 100 ps edges, and 10 fF on every DOUT."""
     operations = list(cycles)
     lines = [".include netlist/line_buffer.spice", "",
              "* supplies",
              "vvdd vdd 0 {vdd}",
-             "* VPRE sources and sinks bitline charge through its wiring",
+             "* VPRE sources and sinks bitline charge through its wiring and its decoupling; without the",
+             "* capacitance the time step collapsed at this node at fs",
              "vvpre vpre_source 0 {vpre}",
              "rvpre vpre_source vpre 5",
+             "cvpre vpre 0 1p",
              "* IBIAS from a current source with a finite output resistance, on its own supply",
              "vvref vref 0 {vdd}",
              "iibias vref ibias 10u",
@@ -93,7 +101,8 @@ def pattern_bench(title, word_of_row):
     lines = [title, GENERATED, ""] + fixture(cycles)
     lines += start_state(lambda row: [1 - bit for bit in word_of_row(row)])
     stop = edge(len(cycles) - 1) + PERIOD
-    lines += ["", f".tran 100p {stop:g}n", "", ".control", "set num_threads=1",
+    lines += transient(stop)
+    lines += ["", ".control", "set num_threads=1",
               "save clk vdd " + " ".join(f"dout{c}" for c in range(COLUMNS)), "run",
               "let errors = 0", "meas tran level find v(vdd) at=1n", "let half = level / 2"]
     for index, (_, row, word) in enumerate(reads):
@@ -112,7 +121,8 @@ def access_bench():
     lines = ["line buffer read access", GENERATED, ""] + fixture(cycles)
     lines += start_state(lambda row: [0] * COLUMNS if row == 5 else [1] * COLUMNS)
     stop = edge(len(cycles) - 1) + PERIOD
-    lines += ["", f".tran 100p {stop:g}n", "", ".control", "set num_threads=1",
+    lines += transient(stop)
+    lines += ["", ".control", "set num_threads=1",
               "save clk vdd " + " ".join(f"dout{c}" for c in range(COLUMNS)), "run", "meas tran level find v(vdd) at=1n",
               "let half = level / 2", "let worst = 0"]
     for cycle, direction in ((3, "fall"), (4, "rise")):
@@ -133,7 +143,8 @@ def current_bench():
     lines = ["line buffer supply current in continuous reads", GENERATED, ""] + fixture(cycles)
     lines += start_state(lambda row: [0] * COLUMNS)
     first, last = edge(2), edge(len(cycles) - 1) + PERIOD
-    lines += ["", f".tran 100p {last:g}n", "", ".control", "set num_threads=1", "save vvdd#branch vvpre#branch", "run",
+    lines += transient(last)
+    lines += ["", ".control", "set num_threads=1", "save vvdd#branch vvpre#branch", "run",
               f"meas tran vdd_current avg i(vvdd) from={first:g}n to={last:g}n",
               f"meas tran vpre_current avg i(vvpre) from={first:g}n to={last:g}n",
               "* a source's current is negative when it delivers power",
@@ -146,7 +157,8 @@ def leakage_bench():
     cycles = [("read", 0, [0] * COLUMNS)] * 3
     lines = ["line buffer standby leakage", GENERATED, ""] + fixture(cycles, clocked=False)
     lines += start_state(lambda row: checkerboard(row))
-    lines += ["", ".tran 100p 30n", "", ".control", "set num_threads=1", "save vvdd#branch vvpre#branch", "run",
+    lines += transient(30)
+    lines += ["", ".control", "set num_threads=1", "save vvdd#branch vvpre#branch", "run",
               "meas tran vdd_current avg i(vvdd) from=20n to=30n",
               "meas tran vpre_current avg i(vvpre) from=20n to=30n",
               f"let leakage_pa_per_bit = -(vdd_current + vpre_current) / {ROWS * COLUMNS} * 1e12",

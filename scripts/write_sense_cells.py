@@ -43,14 +43,14 @@ def trim_dac():
     for bit in range(6):
         group = f"G{bit}"
         count = 2 ** bit if bit < 5 else 1
-        for unit in range(count):
-            note = ""
-            if bit == 0:
-                note = ("0.13 uA, 1/80 of the reference. The units never stop, because switching them pumps the "
-                        "group nodes above VDD and kicks MIR against the code")
-            if bit == 5:
-                note = "fixed unit on MIR"
-            d.append(n(f"MU{bit}_{unit}", group, "VBN", "VSS", "VSS", S["wu"], S["lu"], 1, note))
+        note = f"{count} units of 0.15 um in one device, one finger a unit"
+        if bit == 0:
+            note = ("0.13 uA, 1/80 of the reference. The units never stop, because switching them pumps the "
+                    "group nodes above VDD and kicks MIR against the code")
+        if bit == 5:
+            note = "fixed unit on MIR"
+        width = f"{0.15 * count:g}u"
+        d.append(n(f"MU{bit}", group, "VBN", "VSS", "VSS", width, S["lu"], count, note))
         if bit == 5:
             d.append(n("MR5", "MIR", "VDD", group, "VSS", "0.15u", "0.13u", 1, "always on, matches the steering switches"))
             d.append(p("MQ5", "MIR", "VSS", group, "VDD", "0.15u", "0.13u", 1))
