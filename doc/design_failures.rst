@@ -167,8 +167,66 @@ Benches and tools
        against an aim of 30 minutes.
      - The ten macro pattern runs (checkerboard and inverse at five corners) took about 22 minutes each in the
        faster run and 34 to 50 minutes in the slower, and the words run at tt starts last.
-     - Not fixed yet: a shorter pattern, or a macro bench that keeps a read at each corner and moves the
-       all-words check to a column bench, comes next.
+     - Partly fixed: see the section on sign-off time below.
    * - Comparisons in ngspice's control language gave wrong counts.
      - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
      - Benches use gt, lt and explicit branches.
+
+Sign-off time
+-------------
+
+Each saving below was measured on one bench at one corner: a 40 ns cut of the ss checkerboard (one write and three
+reads, the deck of the sign-off run with its stop time and write enable changed), run by hand with ngspice's rusage,
+four runs at a time on the 8-core machine. The same deck's CPU time moved by up to a factor of two with the other
+runs on the machine, so the savings are also given as Newton iterations and devices, which do not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point of a macro run took 250 s at ss, more than its 40 ns of transient (132 s), and about a
+       fifth of the whole ss checkerboard (1,298 s).
+     - With the 512 cell nodes held by .ic, Newton's first hundred iterations never converged, and gmin stepping
+       started only after them.
+     - The macro benches start the operating point with gmin stepping (``.option noopiter``): 64 s on the same
+       cut, the cells still held. The leakage bench does the same.
+   * - Trap and a start from the initial conditions alone (uic) were tried on the macro benches and given up.
+     - Trap took 20% fewer time points but stopped with a time step too small at tt (193 ns into the
+       checkerboard). With uic, IBIAS charges VBN's 0.6 pF filter for tens of nanoseconds, and the access bench read
+       its first words inverted at ss.
+     - Gear and an operating point stay.
+   * - The checkerboard at fs stopped with a time step too small at VPRE once the trim units were merged and the
+       operating point started with gmin stepping.
+     - VPRE was a 5 ohm path from an ideal source to the precharge devices, with only their junctions as
+       capacitance.
+     - The macro benches give VPRE 1 pF of decoupling beside its 5 ohm.
+   * - 2,400 of the macro's 4,600 devices were in its 16 columns, 86 of them in each trim.
+     - Each trim bit was 2^k separate units of 0.15 um by 5 um.
+     - Each bit is one device with one 0.15 um finger a unit: 60 devices a trim and 4,184 in the macro. On the cut,
+       3,447 iterations on 4,184 devices against 3,380 on 4,600, 7% less device evaluation (transient 97 s against
+       111 s). The width of a unit is now drawn once a bit, which understates the trim's own mismatch until the
+       trim is redrawn in slices sized for matching.
+   * - Each trial of the column benches loaded the kit's models and the netlist in a new ngspice process: 0.54 s of
+       a 2.16 s trial at tt, 36 trials a sample.
+     - A deck a trial.
+     - One ngspice process in pipe mode holds each search's deck, and a trial changes only the injection or
+       wordline sources. A flip point found so matched the one found with a process a trial to the four digits
+       printed (tt, samples 7 and 8). Time steps of 20 and 50 ps, tried to cut the 800 steps of a trial, moved flip
+       points by up to 0.5 mV and changed a search's code, so the step stays at 10 ps.
+   * - The latch sequencing made once for all 16 columns saved no simulation time.
+     - With 28 devices less in each latch (3,765 in the macro), the cut took 3,403 Newton iterations in 742 time
+       points against 3,073 in 688, so devices times iterations stayed within 1%; which node took the extra time
+       points was not traced. Its first drivers also took SAE to FIRE in 665 ps at ss, which raised the access
+       time from 2.75 to 3.01 ns (2.76 ns once they were sized for 380 ps).
+     - Not kept. The sequencing stays in each latch.
+   * - The whole sign-off run took 64 minutes of wall time on 8 cores on this machine with these changes, against
+       112 minutes in CI for the release before (summed run times 428 against 778 minutes).
+     - signoff starts the benches in the order of their rows, locked rows first, so the words run at tt, a project
+       row, started 49 minutes into the run and ended last. The other simulations that shared the machine also
+       lengthened the runs.
+     - Partly fixed: nine macro runs took 17 to 20 minutes; the checkerboard at tt took 40 minutes while the
+       inverse at tt took 19, and the reason was not found. The latch and trim of each column remain the largest
+       share of the macro after the bitcells.

@@ -144,14 +144,16 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - fatal for landing
      - Built so far: the macro benches' operating point starts with gmin stepping (a quarter to a third of its
        former time), the trim units of each bit are one device (4,600 to 4,184 devices in the macro), the column benches
-       keep one ngspice process for each search, and VPRE has its decoupling. Planned: shared latch sequencing in
-       control and fewer devices a column.
+       keep one ngspice process for each search, and VPRE has its decoupling. Latch sequencing shared by the
+       columns was tried and saved no device evaluation (Design failures, Sign-off time). Planned: fewer devices a
+       column in the redesigned trim and latch.
      - the CPU and wall time of each bench in the README, from the sign-off run of .ci/run
    * - R13
      - The doublet and output time constant rows hold at ss alone, but both are worst at the hot corners.
      - serious
-     - Planned: the rows at every corner. Not built yet; the gain bench prints both at every corner.
-     - open: preamp_tau_ns in signoff/pending
+     - The doublet and time constant rows are judged at every corner (1.16 GHz at sf, 1.66 ns at ff). Planned:
+       the circuit that meets them. Not built yet.
+     - gain bench at every corner; open: preamp_doublet_ghz and preamp_tau_ns in signoff/pending
    * - R14
      - 388 uA against the 400 uA supply limit at tt.
      - moderate
@@ -187,9 +189,10 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Trim slices cut like tail fingers cannot give a matched 1.5 mV step; a slice small enough has about 27%
        sigma and one column in four would not be monotonic.
      - serious
-     - Planned: slices of the tail's length sized for matching, and a DC bench of the DAC at all 32 codes with a
-       DNL row. Not built yet.
-     - open
+     - Built: a DC bench of the DAC's current difference at all 32 codes on the ten samples at every corner, with the
+       project's row of at most 0.5 step (0.503 step at ss, sample 1). Planned: slices of the tail's length sized
+       for matching. Not built yet.
+     - trim_dnl bench and trim_dnl_steps row; open: trim_dnl_steps in signoff/pending
    * - R20
      - 0.45 ns at 18 dB needs a 2.8 GHz gain-bandwidth, about twice the tail current, beyond the 320 uA goal; the
        split bench's seven wordline levels leave 13 to 25% of its figure.
