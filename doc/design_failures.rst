@@ -222,11 +222,10 @@ runs on the machine, so the savings are also given as Newton iterations and devi
        points was not traced. Its first drivers also took SAE to FIRE in 665 ps at ss, which raised the access
        time from 2.75 to 3.01 ns (2.76 ns once they were sized for 380 ps).
      - Not kept. The sequencing stays in each latch.
-   * - The whole sign-off run took 64 minutes of wall time on 8 cores on this machine with these changes, against
-       112 minutes in CI for the release before (summed run times 428 against 778 minutes).
-     - signoff starts the benches in the order of their rows, locked rows first, so the words run at tt, a project
-       row, started 49 minutes into the run and ended last. The other simulations that shared the machine also
-       lengthened the runs.
-     - Partly fixed: nine macro runs took 17 to 20 minutes; the checkerboard at tt took 40 minutes while the
-       inverse at tt took 19, and the reason was not found. The latch and trim of each column remain the largest
-       share of the macro after the bitcells.
+   * - The whole sign-off run took 112 minutes of wall time in CI for the release before (778 summed run minutes).
+     - The operating points, 86 devices a trim and a new process for every column trial, above.
+     - With the fixes above, the sign-off run of .ci/run on a clean clone took 46 minutes of wall time (2,764 s)
+       and 284 summed run minutes. The macro runs took 12 to 14 minutes, except the checkerboard at tt (26 minutes,
+       twice the others in two runs, while the inverse at tt took 14; the cause is not found yet) and the inverse at
+       sf (19 minutes). signoff starts the benches in the order of their rows, locked rows first, so the words run
+       at tt, a project row, started 32 minutes into the run and ended it.

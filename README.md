@@ -26,11 +26,11 @@ and the wordline pulse stays short.
 ## Results
 
 Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 with the
-kit's models, from the benches and corners named, in a sign-off run of these circuits and benches on this machine
-(`signoff run signoff/line_buffer.toml`, 64 minutes of wall time on 8 cores shared with other simulations); the sign-off run of `.ci/run` on a clean clone gives the same figures, and its times are in the table of
-sign-off time below. The corners are tt (1.20 V, 27 C), ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C)
-and fs (1.08 V, -20 C), with VPRE at 0.85 V. The rows marked "extracted" in the specification are held to the
-schematic until the sense column is drawn, and the list of open items says so.
+kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this
+release's circuits and benches, which took 46 minutes of wall time on 8 cores (2,764 s). The corners are tt
+(1.20 V, 27 C), ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at
+0.85 V. The rows marked "extracted" in the specification are held to the schematic until the sense column is drawn,
+and the list of open items says so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,32 +60,33 @@ same.
 The sign-off run must fit in CI's 120 minutes, and the architecture budgets 60 minutes of wall time on 8 cores,
 aiming at 45 (Line buffer architecture, Verification).
 The table gives each bench's runs, the sum of their run times (each run has a core of its own, so this stands for
-CPU time) and the wall time from its first start to its last end, as `.ci/run` prints them with
-`python3 scripts/bench_times.py`. These are from the run on this machine named above, which shared the cores with one to
-eight other simulations for most of its time; the release before took 778 summed minutes and 112 minutes of wall
-time in CI.
+CPU time) and the wall time from its first start to its last end, as `.ci/run` printed them with
+`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 778 summed minutes
+and 112 minutes of wall time in CI.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| checkerboard | 5 | 115.3 | 40.6 |
-| inverse | 5 | 112.0 | 50.9 |
-| offset | 50 | 71.7 | 12.1 |
-| split | 50 | 66.6 | 15.9 |
-| access | 5 | 27.2 | 9.3 |
-| words | 1 | 14.1 | 14.1 |
-| current | 1 | 10.5 | 10.5 |
-| decoder | 5 | 3.7 | 1.0 |
-| snm | 201 | 2.2 | 2.4 |
-| control | 5 | 2.1 | 0.8 |
-| leakage | 1 | 1.4 | 1.4 |
-| trim_sign | 5 | 0.9 | 0.3 |
-| write | 5 | 0.3 | 0.2 |
-| gain | 5 | 0.1 | 0.1 |
-| all | 344 | 428.0 | |
+| checkerboard | 5 | 77.0 | 25.7 |
+| inverse | 5 | 70.2 | 31.1 |
+| offset | 50 | 49.5 | 8.1 |
+| split | 50 | 37.8 | 8.7 |
+| access | 5 | 17.6 | 5.8 |
+| words | 1 | 13.6 | 13.6 |
+| current | 1 | 9.6 | 9.6 |
+| decoder | 5 | 3.0 | 0.8 |
+| control | 5 | 1.6 | 0.5 |
+| snm | 201 | 1.5 | 1.5 |
+| trim_dnl | 50 | 1.1 | 0.2 |
+| leakage | 1 | 1.1 | 1.1 |
+| trim_sign | 5 | 0.7 | 0.3 |
+| write | 5 | 0.2 | 0.1 |
+| gain | 5 | 0.0 | 0.1 |
+| all | 394 | 284.3 | |
 
-signoff starts the benches in the order of their rows, the locked rows first, so the words run (a project row)
-starts only when every locked row's runs have started, and the wall time is about the time to that point plus one
-macro run.
+The macro runs took 12 to 14 minutes each, except the checkerboard at tt (26 minutes; it also took twice as long as
+the others in an earlier run, and the cause is not found yet) and the inverse at sf (19 minutes). signoff starts
+the benches in the order of their rows, locked rows first, so the words run, a project row, started 32 minutes into
+the run and ended it 14 minutes later.
 
 ## Getting started
 
