@@ -30,7 +30,8 @@ def injection_steps(first_mv, second_mv, vdd):
 
 
 def injection(first_mv, second_mv, vdd):
-    return "\n".join(pulse(node, node, steps, vdd) for node, steps in injection_steps(first_mv, second_mv, vdd).items())
+    steps = injection_steps(first_mv, second_mv, vdd)
+    return "\n".join(pulse(node, node, steps[node], vdd) for node in steps)
 
 
 def trial(column, name, split_mv):

@@ -85,7 +85,7 @@ def figures(text, wanted, where):
     return {key: found[key] for key in wanted}
 
 
-class Session:
+class Simulator:
     """One ngspice process in pipe mode that holds one deck, so that the trials of a search pay for loading the
     models and the netlist once. Each call sends commands and reads up to a mark that it echoes last."""
 
@@ -227,8 +227,8 @@ def trim_sources(code, vdd):
 
 
 class Column:
-    """The column in a session of two read cycles at one supply, temperature and code; each trial changes the
-    sources named in its commands. loads holds the deck lines that hold the bitlines."""
+    """The column in one simulator for reads of two cycles at one supply, temperature and code; each trial changes
+    the sources named in its commands. loads holds the deck lines that hold the bitlines."""
 
     def __init__(self, setting, name, vdd, temp, code, loads):
         self.vdd = vdd
@@ -241,14 +241,14 @@ class Column:
             f".param vdd={vdd}",
             f".temp {temp}",
         ])
-        self.session = Session(setting, name, netlist)
+        self.simulator = Simulator(setting, name, netlist)
         self.trials = 0
 
     def two_reads(self, changes):
         """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV)."""
         self.trials += 1
         first, second, split = (f"{what}_{self.trials}" for what in ("first", "second", "split"))
-        found = self.session.run([
+        found = self.simulator.run([
             *changes,
             f"tran 10p {2 * CYCLE}n 0 {STEP}n",
             f"meas tran {first} find v(dout) at={CYCLE - 0.3}n",
@@ -260,7 +260,7 @@ class Column:
         return found[first], found[second], found[split] * 1000
 
     def close(self):
-        self.session.close()
+        self.simulator.close()
 
     def __enter__(self):
         return self

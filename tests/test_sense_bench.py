@@ -103,24 +103,24 @@ def test_simulate_fails_on_a_missing_figure_or_an_error(tmp_path):
         sense_bench.simulate(setting, "broken", "v1 a 0 1\nr1 a 0 nosuchvalue\nxq a b nosuchcell\n.control\nop\n.endc", ["middle"])
 
 
-def test_session_keeps_the_deck_between_runs(tmp_path):
+def test_simulator_keeps_the_deck_between_runs(tmp_path):
     setting = Setting(environment(tmp_path))
-    with sense_bench.Session(setting, "divider", "v1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k") as session:
-        first = session.run(["op", "let middle = v(b)", "echo middle = $&middle"], ["middle"])
-        second = session.run(["alter r2 1k", "op", "let lower = v(b)", "echo lower = $&lower"], ["lower"])
+    with sense_bench.Simulator(setting, "divider", "v1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k") as simulator:
+        first = simulator.run(["op", "let middle = v(b)", "echo middle = $&middle"], ["middle"])
+        second = simulator.run(["alter r2 1k", "op", "let lower = v(b)", "echo lower = $&lower"], ["lower"])
     assert first["middle"] == pytest.approx(0.9)
     assert second["lower"] == pytest.approx(0.6)
 
 
-def test_session_fails_on_a_missing_figure_an_error_or_a_stop(tmp_path):
+def test_simulator_fails_on_a_missing_figure_an_error_or_a_stop(tmp_path):
     setting = Setting(environment(tmp_path))
-    with sense_bench.Session(setting, "quiet", "v1 a 0 1\nr1 a 0 1k") as session:
+    with sense_bench.Simulator(setting, "quiet", "v1 a 0 1\nr1 a 0 1k") as simulator:
         with pytest.raises(BenchError):
-            session.run(["op"], ["middle"])
+            simulator.run(["op"], ["middle"])
         with pytest.raises(BenchError):
-            session.run(["alter nosuchdevice 1k"], [])
+            simulator.run(["alter nosuchdevice 1k"], [])
         with pytest.raises(BenchError):
-            session.run(["quit"], [])
+            simulator.run(["quit"], [])
 
 
 def test_change_gives_the_points_of_the_pulse():
