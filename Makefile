@@ -2,13 +2,16 @@ CELLS := bitcell precharge preamp trim_dac sense_latch sense_column write_driver
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff pending read plots clean
+.PHONY: all setup netlists rtl test pytest signoff pending read plots clean layout
 
 MACRO_BENCHES := checkerboard inverse words access current leakage
 
 all: netlists netlist/array.spice netlist/line_buffer.spice $(MACRO_BENCHES:%=benches/%.sp) rtl
 
 netlists: $(CELLS:%=build/cells/%.spice)
+
+# the column's netlist holds its parts' subcircuits
+build/cells/sense_column.spice: cells/precharge.sch cells/preamp.sch cells/trim_dac.sch cells/sense_latch.sch
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -19,17 +22,19 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 netlist/array.spice: scripts/write_array.py
 	$(PYTHON) scripts/write_array.py > $@
 
-cells/input_latch.sch cells/predecoder.sch cells/row_driver.sch cells/control.sch &: scripts/write_periphery.py scripts/schematic.py
-	$(PYTHON) scripts/write_periphery.py
-
-cells/preamp.sch cells/trim_dac.sch cells/sense_latch.sch cells/bias.sch cells/sense_column.sch &: scripts/write_sense_cells.py scripts/schematic.py
-	$(PYTHON) scripts/write_sense_cells.py
-
 netlist/line_buffer.spice: scripts/write_line_buffer.py
 	$(PYTHON) scripts/write_line_buffer.py > $@
 
 $(MACRO_BENCHES:%=benches/%.sp) &: scripts/write_macro_benches.py
 	$(PYTHON) scripts/write_macro_benches.py
+
+layout: build/layout/sense_column.gds
+
+build/layout/sense_column.gds: layout/sense_column.tcl $(patsubst %,build/cells/%.spice,precharge preamp trim_dac sense_latch)
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/layout/magic.log
+	@test -f $@ || test -n "$(PART)" || { grep -i error build/layout/magic.log; exit 1; }
 
 rtl: build/rtl/trim_search.vvp build/rtl/trim_search_1.vvp
 
@@ -55,8 +60,9 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: all pytest
-	status=0; signoff run signoff/line_buffer.toml || status=$$?; $(MAKE) -s pending; exit $$status
+test: all layout pytest
+	status=0; signoff run signoff/line_buffer.toml || status=$$?; \
+	signoff run signoff/sense_column.toml || status=$$?; $(MAKE) -s pending; exit $$status
 
 read: all
 	signoff sim signoff/line_buffer.toml access --corner tt

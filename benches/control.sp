@@ -1,4 +1,4 @@
-control, one read, one write and one calibration cycle
+control, one read, one write and one calibration cycle, then continuous reads
 .include netlist/decoder.spice
 
 vdd vdd 0 {vdd}
@@ -8,10 +8,14 @@ vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclock clock_source clk 50
 vwrite write_source 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
 rwrite write_source we 50
-vcal cal_source 0 pwl(0 0 15n 0 15.1n {vdd})
+vcal cal_source 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
 rcal cal_source cal 50
 
-xdut clk we cal cki pre_n pae wlen sae wde vdd 0 control
+* control and the decoder each draw through their own 0 V source
+vcontrol vdd vdd_control 0
+vdecoder vdd vdd_decoder 0
+
+xdut clk we cal cki pre_n pae wlen sae wde vdd_control 0 control
 
 * column loads, 16 columns of 5 fF and 64 um of wire
 cpre pre_n 0 100f
@@ -26,7 +30,7 @@ ra0 a0 0 50
 ra1 a1 0 50
 ra2 a2 0 50
 ra3 a3 0 50
-xdecoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
+xdecoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder 0 decoder
 cwl0 wl0 0 15f
 cwl1 wl1 0 15f
 cwl2 wl2 0 15f
@@ -46,8 +50,8 @@ cwl15 wl15 0 15f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(cki) v(pre_n) v(pae) v(wlen) v(sae) v(wde) v(wl0)
-tran 5p 30n
+save v(vdd) v(clk) v(cki) v(pre_n) v(pae) v(wlen) v(sae) v(wde) v(wl0) i(vcontrol) i(vdecoder)
+tran 5p 50.5n
 let supply = v(vdd)[0]
 let half = supply/2
 let low = supply/5
@@ -141,9 +145,17 @@ meas tran cal_wlen_peak max v(wlen) from=$&start to=$&stop
 meas tran cal_wl_peak max v(wl0) from=$&start to=$&stop
 meas tran cal_wde_peak max v(wde) from=$&start to=$&stop
 
-* every edge must have been found
+* two continuous reads at 100 MHz
+let start = 30.5n
+let stop = 50.5n
+let control_current = -1
+let decoder_current = -1
+meas tran control_current avg i(vcontrol) from=$&start to=$&stop
+meas tran decoder_current avg i(vdecoder) from=$&start to=$&stop
+
+* every edge and current must have been found
 let order_errors = 0
-foreach edge read_clk read_clk_fall read_cki read_pae_rise read_pae_fall read_pre_rise read_pre_fall read_wlen_rise read_wlen_fall read_wl_rise read_wl_closed read_sae_rise read_sae_fall read_wde_peak write_clk write_clk_fall write_pre_rise write_pre_fall write_wde_rise write_wde_fall write_wlen_rise write_wlen_fall write_wl_rise write_wl_fall write_wl_closed write_pae_peak write_sae_peak cal_clk cal_clk_fall cal_pae_rise cal_pae_fall cal_pre_rise cal_pre_fall cal_sae_rise cal_sae_fall cal_wlen_peak cal_wl_peak cal_wde_peak
+foreach edge read_clk read_clk_fall read_cki read_pae_rise read_pae_fall read_pre_rise read_pre_fall read_wlen_rise read_wlen_fall read_wl_rise read_wl_closed read_sae_rise read_sae_fall read_wde_peak write_clk write_clk_fall write_pre_rise write_pre_fall write_wde_rise write_wde_fall write_wlen_rise write_wlen_fall write_wl_rise write_wl_fall write_wl_closed write_pae_peak write_sae_peak cal_clk cal_clk_fall cal_pae_rise cal_pae_fall cal_pre_rise cal_pre_fall cal_sae_rise cal_sae_fall cal_wlen_peak cal_wl_peak cal_wde_peak control_current decoder_current
   if $edge < 0
     let order_errors = order_errors + 1
     echo missing $edge
@@ -286,6 +298,8 @@ let cal_sae_fall_ns = (cal_sae_fall - cal_clk)*1e9
 let wl_to_sae_ns = (read_sae_rise - read_wl_rise)*1e9
 let write_wl_ns = (write_wl_fall - write_wl_rise)*1e9
 let sae_after_pre_ns = (read_sae_fall - read_pre_fall)*1e9
+let control_ua = control_current*1e6
+let decoder_ua = decoder_current*1e6
 
 * last output back at idle in each cycle
 let pulse_ns = read_sae_fall_ns
@@ -332,5 +346,7 @@ echo sae_after_pre_ns = $&sae_after_pre_ns
 echo wl_to_sae_ns = $&wl_to_sae_ns
 echo pulse_ns = $&pulse_ns
 echo order_errors = $&order_errors
+echo control_ua = $&control_ua
+echo decoder_ua = $&decoder_ua
 .endc
 .end

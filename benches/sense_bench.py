@@ -16,7 +16,8 @@ PAE_RISE = 0.1
 PRE_RISE = 0.3
 WL_RISE = 0.4
 SAE_RISE = 1.4
-PAE_FALL = 1.8
+WL_FALL = 1.8
+PAE_FALL = 1.75
 PRE_FALL = 1.9
 SAE_FALL = 2.3
 CLOCK_FALL = 2.6
@@ -199,10 +200,13 @@ def control_sources(vdd, cycles, wordline=None):
     pae, pre, sae, wl = [], [], [], []
     for k in range(cycles):
         start = k * CYCLE
-        pae += [(start + PAE_RISE, 1), (start + PAE_FALL, 0)]
+        pae += [(start + PAE_RISE, 1)] if k else []
+        pae += [(start + PAE_FALL, 0)]
         pre += [(start + PRE_RISE, 1), (start + PRE_FALL, 0)]
         sae += [(start + SAE_RISE, 1), (start + SAE_FALL, 0)]
-    lines = [pulse("pae", "pae", pae, vdd), pulse("pre_n", "pre_n", pre, vdd), pulse("sae", "sae", sae, vdd)]
+    # PAE starts high, so that the operating point is the column's read bias with its reset closed, the state
+    # in which reads leave it; from an operating point with PAE low OUT and MIR would start near VSS
+    lines = [pulse("pae", "pae", pae, vdd, level=1.0), pulse("pre_n", "pre_n", pre, vdd), pulse("sae", "sae", sae, vdd)]
     return "\n".join(lines)
 
 
@@ -243,11 +247,14 @@ class Column:
         ])
         self.simulator = Simulator(setting, name, netlist)
         self.trials = 0
+        self.release_mv = math.nan
 
     def two_reads(self, changes):
-        """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV)."""
+        """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV).
+        The level of MIR at the second read's release, less its level at SAE, in mV, is kept in release_mv."""
         self.trials += 1
-        first, second, split = (f"{what}_{self.trials}" for what in ("first", "second", "split"))
+        first, second, split, released, settled = (f"{what}_{self.trials}" for what in
+                                                   ("first", "second", "split", "released", "settled"))
         found = self.simulator.run([
             *changes,
             f"tran 10p {2 * CYCLE}n 0 {STEP}n",
@@ -255,8 +262,11 @@ class Column:
             f"meas tran {second} find v(dout) at={2 * CYCLE - 0.3}n",
             "let difference = v(bl) - v(blb)",
             f"meas tran {split} find difference at={CYCLE + SAE_RISE + 0.05}n",
+            f"meas tran {released} find v(xcolumn.mir) at={CYCLE + PRE_RISE + EDGE / 2}n",
+            f"meas tran {settled} find v(xcolumn.mir) at={CYCLE + SAE_RISE}n",
             "destroy all",
-        ], [first, second, split])
+        ], [first, second, split, released, settled])
+        self.release_mv = (found[released] - found[settled]) * 1000
         return found[first], found[second], found[split] * 1000
 
     def close(self):

@@ -1,13 +1,15 @@
 import dataclasses
 import sys
 
-from sense_bench import (CYCLE, PAE_FALL, WL_RISE, BenchError, Column, Setting, bisect, change, pulse, report,
+from sense_bench import (CYCLE, WL_FALL, WL_RISE, BenchError, Column, Setting, bisect, change, pulse, report,
                          search, worst_magnitude)
 
 ROWS = 16
 # the array's estimate for one bitline: 40 um of Metal2 at 0.2 fF/um
 WIRE = "cwire_bl bl 0 8f\ncwire_blb blb 0 8f"
-LEVEL_STEPS = 7
+# seven halvings of the wordline level left 13 to 25% of the least split between the last wrong and the first right
+# read at -20 C; nine leave a quarter of that
+LEVEL_STEPS = 9
 
 
 @dataclasses.dataclass
@@ -30,7 +32,7 @@ def cells(wordlines):
 
 def wordline_steps(first, second):
     """A wordline pulse in each of two cycles, at the levels first and second (fractions of vdd, 0 for none)."""
-    return [(WL_RISE, first), (PAE_FALL, 0), (CYCLE + WL_RISE, second), (CYCLE + PAE_FALL, 0)]
+    return [(WL_RISE, first), (WL_FALL, 0), (CYCLE + WL_RISE, second), (CYCLE + WL_FALL, 0)]
 
 
 def trial(column, name, polarity, level):
@@ -46,11 +48,14 @@ def trial(column, name, polarity, level):
 
 
 def least_split_mv(run_trial, steps=LEVEL_STEPS):
-    """The split at SAE of the weakest wordline level that still read correctly."""
+    """The split at SAE of the weakest wordline level that still read correctly, and the distance to the split of
+    the strongest level that read wrongly, as a percentage of the first (0 when no level read wrongly)."""
     low, high, at_low, at_high = bisect(run_trial, 0.2, 1.0, steps)
     if at_high is None:
         raise BenchError("no wordline level read correctly")
-    return at_high.split_mv
+    if at_low is None:
+        return at_high.split_mv, 0.0
+    return at_high.split_mv, 100 * abs(at_high.split_mv - at_low.split_mv) / abs(at_high.split_mv)
 
 
 def main():
@@ -59,13 +64,16 @@ def main():
     report("code", code)
     report("flagged", int(flagged))
     idle = {row: pulse(f"wl{row}", f"wl{row}", wordline_steps(0, 0), setting.vdd) for row in (0, 1)}
-    splits = []
+    splits, resolutions = [], []
     with Column(setting, "trials", setting.vdd, setting.temp, code, cells(idle)) as column:
         for polarity in (1, 0):
-            splits.append(least_split_mv(lambda level: trial(column, f"polarity {polarity}", polarity, level)))
+            split, resolution = least_split_mv(lambda level: trial(column, f"polarity {polarity}", polarity, level))
+            splits.append(split)
+            resolutions.append(resolution)
     report("split_one_mv", splits[0])
     report("split_zero_mv", splits[1])
     report("min_split_mv", worst_magnitude(splits))
+    report("resolution_pct", max(resolutions))
 
 
 if __name__ == "__main__":

@@ -44,8 +44,9 @@ Ports
 Operation
 ---------
 
-Between cycles the bitlines are held at VPRE and equalized, the pre-amplifier's output is shorted to its mirror node,
-the latch is equalized and DOUT holds the last read.
+Between cycles the bitlines are held at VPRE and equalized, the pre-amplifier's tail, trim slices and latch are
+off, so no current flows in a column, the pre-amplifier's output is shorted to its mirror node, the latch's inputs
+are held near VPRE and DOUT holds the last read.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +80,8 @@ Results
 
 The table of results, with the corner and the run that made each figure, is in the README. All figures are from
 schematic netlists. The sense column is not drawn yet, so no figure is from an extracted layout.
+
+In standby (clock stopped) the leakage bench at ff, 85 C gave 6.3 nA a bit for the whole macro, 1.6 uA in all.
+Of that, the array's 256 cells take about 0.54 uA (2.1 nA a cell, from one cell on supplies of its own in the same
+run) and the periphery the rest, about 1.07 uA, of which the 16 sense columns take 0.34 uA (21 nA a column, from
+one column on supplies of its own).

@@ -82,6 +82,62 @@ Sense column
      - Not fixed. The split and access rows are met with it. A larger tail or a smaller output load is the next
        step.
 
+   * - Redesign of the column (fourth attempt at the held offset, and the pre-amplifier's speed): output time
+       constant 1.66 ns at ff and doublet 1.16 GHz at sf with a 20 uA tail, a 4 um x 0.5 um pair and an 8 um mirror.
+     - The gain bench split the output's capacitance at tt into about 10 fF of the pre-amplifier, 6.5 fF of the
+       latch's pass gates and latch nodes and 4.5 fF of trim switches, against 164 uS of gm. A sweep of pair, mirror
+       and tail sizes (gain bench, five corners, each point 3 s) showed no size with 18 dB at fs and 0.45 ns at ff
+       while the latch loaded the output through pass gates.
+     - Pair 8 um x 0.25 um (still 2 um2), mirror 10 um x 0.25 um, tail 50 uA from a 2 um long reference, and a
+       latch that sees OUT and MIR only through 6 fF capacitors (below). Gain bench: 18.4 dB at fs, 0.44 ns at ff,
+       2.5 GHz at ff. The tail then went to 45 uA for the supply current (see below), which leaves 0.47 ns at ff.
+   * - A latch with its input pair's gates on OUT and MIR gave no decision at ss, 1.08 V, -20 C.
+     - OUT and MIR sit at 0.5 V there and fall to 0.3 V after a large split, below the input devices' threshold.
+     - The inputs are coupled through 6 fF MIM capacitors and held at VPRE by weak PMOS (0.15 um x 0.5 um) while
+       PRE_N is low, so the input pair always works near 0.85 V. The weak hold lets the inputs follow OUT and MIR
+       as they settle before the release; a 0.5 um hold made the memory at ss 3.3 mV instead of 1.2 mV.
+   * - Decision memory of 8 to 75 mV between a trial after a 1 and after a 0 (offset bench with both orders).
+     - The hold latch's NAND gates loaded the latch nodes A and B unequally, by the state that the last decision
+       left in them.
+     - A and B each drive one inverter, and a NOR latch holds the result. The memory fell to below 1 mV at tt.
+   * - Trim slices of the tail's length (0.2 um x 2 um, four in series) did not trim in a read: the held offset
+       equalled the untrimmed one at code 0.
+     - Switched at their source, the slices' inner nodes float up between reads, and a 2 um channel takes about a
+       nanosecond to form again, longer than the read.
+     - The PAE switch sits above each slice and above the tail (MW and M6), so their channels stay formed
+       between reads.
+   * - The trim DAC bench's DC sweep returned a step of 6 uA and a DNL of 28 steps at ss, sample 10.
+     - At code 20 the sweep's Newton iteration landed on a false solution with every slice off (the floating
+       bits' steps and the series slices' inner nodes).
+     - Each code gets an operating point of its own, with the column's reset closed so that the latch inputs
+       have a DC path.
+   * - Reset of OUT and MIR to VSS between reads, so that every read starts from one state: systematic offsets of
+       3 to 15 mV that moved with supply and temperature, and bitlines lifted by 90 mV.
+     - The mirror lifts the lighter OUT faster than MIR, so OUT led MIR by 40 to 100 mV at the release; and the
+       pair's channel, drawn from 0 V, kicked both bitlines after precharge let go.
+     - Taken out again.
+   * - A PMOS switch that took the mirror off the supply between reads (30 um), so that OUT and MIR hold their
+       level: 77 uA of supply current for its gate, and a dip of 150 mV on OUT when its inverter let the tail run
+       alone.
+     - The 16 switches' gates are charged every read.
+     - Taken out. OUT and MIR instead stop at their balanced read level when PAE falls and drift up from there
+       in the same way after every decision, so the drift leaves no memory.
+   * - The trim search picked codes 5 to 6 steps below the flip point, so the held offset was -5 to -10 mV at
+       every extreme at ss.
+     - With the bitlines released equal, the column's own kickback leaves -3 to -9 mV between them at SAE. The
+       search sees it, and so does every read; the offset bench counted it as offset because it took the split
+       found at SAE.
+     - The offset bench gives each flip point as the split that the injection adds at SAE, the split at SAE less
+       the kick, which it fits from the bisection's trials and prints. At ss the held offset fell to 3.2 mV at
+       worst on the ten samples.
+   * - Supply current of 493 uA at tt with the new column, then 430 uA without the mirror switch.
+     - A supply split of the current bench put 272 uA in the columns (about 75 uA a column while PAE is high,
+       50 uA of tail and 9 uA of trim lifted by the tails' kick on VBN, and 15 fC a read in the latch), 106 uA in
+       control and 10 uA in the decoder.
+     - Control's delay chain and drivers made lighter (98 to 84 uA in the control bench), VBN's capacitor from
+       0.6 to 2.4 pF (8 uA), and the tail from 50 to 45 uA: 394 uA at tt. PAE still falls before PRE_N: letting it
+       fall with SAE, after precharge, halved the memory at ss but cost about 40 uA.
+
 Bitcell, precharge and write
 ----------------------------
 

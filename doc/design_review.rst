@@ -113,64 +113,71 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        of the last decision is still between them when the next read starts, and the output time constant of
        1.39 ns leaves the decision to the latch and the short's release.
      - fatal
-     - Planned: a reset that equalizes OUT and MIR at every corner, a few femtofarads of latch on OUT and the output
-       time constant within 0.45 ns at every corner. Not built yet.
-     - open: offset_trimmed_mv and preamp_tau_ns in signoff/pending; the memory row is not built yet
+     - Built: the latch sees OUT and MIR only through 6 fF capacitors (about 1 fF on OUT), with its inputs held near
+       VPRE until the release, so it works at every common mode; the tail is 45 uA; the OUT-MIR short has an NMOS for
+       the read level and a PMOS for the idle level; every read leaves OUT and MIR at the level from which the next
+       one settles, and the offset bench finds each flip point after a 1 and after a 0. The output time constant is
+       0.47 ns at ff against 0.45 ns.
+     - memory_mv and offset_trimmed_mv rows (offset bench), preamp_tau_ns row (gain bench); open items in
+       signoff/pending
    * - R9
      - Between reads all 32 trim units sink through the mirror diode, 4.2 uA a column, and the units are 0.15 by
        5 um while the tail's fingers are 0.15 by 0.5 um, so the trim-to-tail ratio moves with process and
        temperature.
      - serious
-     - Planned: slices of the tail's length fed from VBN and switched off with the tail by PAE. Not built yet; the
-       units of each trim bit are now one device with one finger a unit, which keeps the nominal circuit and
-       draws its mismatch once a bit.
-     - open: the leakage bench still prints the idle trim current in the standby current
+     - Built: each unit is four 0.2 um x 2 um slices in series, the length of the tail and of the IBIAS reference, fed
+       from VBN and switched off above the slices by PAE, as the tail is. No current flows in a column between reads:
+       the leakage bench's standby column takes 21 nA at ff, against 4.2 uA of trim current before.
+     - leakage bench (column_standby_na, cell_leakage_pa), trim_dnl and offset rows
    * - R10
      - The offset and split benches drive PAE, PRE_N, SAE and the wordline from ideal sources with one timing at
        every corner, while the control block gives a shorter wordline-to-SAE window at ff, tt and fs.
      - serious
-     - Planned: the column benches driven by the control block on transistors. Not built yet.
+     - Not built: the offset and split benches still drive PAE, PRE_N and SAE from sources, now in the control block's
+       order (PAE falls before PRE_N, SAE after it), with one timing at every corner.
      - open
    * - R11
      - The offset bisection reads each positive trial after a 0 and each negative trial after a 1, so decision
        memory shifts or hides the offset.
      - serious
-     - Planned: the flip point found after a 1 and after a 0, and their difference printed as memory_mv. Not built
-       yet.
-     - open
+     - Built: the offset bench finds each held flip point after a 1 and after a 0, prints both and their difference,
+       and the worse of the two is the held offset.
+     - memory_mv row (at most 1 mV, ten samples, every corner)
    * - R12
      - The sign-off run took 6510 and 7224 s against CI's 7200 s; eleven macro transients of 35 to 50 minutes each
        run in two waves.
      - fatal for landing
-     - Built so far: the macro benches' operating point starts with gmin stepping (a quarter to a third of its
-       former time), the trim units of each bit are one device (4,600 to 4,184 devices in the macro), the column benches
-       keep one ngspice process for each search, and VPRE has its decoupling. Latch sequencing shared by the
-       columns was tried and saved no device evaluation (Design failures, Sign-off time). Planned: fewer devices a
-       column in the redesigned trim and latch.
+     - Built: the macro benches' operating point starts with gmin stepping, VPRE has its decoupling, the column
+       benches keep one ngspice process for each search, and the column has 92 devices instead of 125 (a latch of 29
+       instead of 51, a trim of 50 instead of 60). Latch sequencing shared by the columns was tried and saved no
+       device evaluation (Design failures, Sign-off time).
      - the CPU and wall time of each bench in the README, from the sign-off run of .ci/run
    * - R13
      - The doublet and output time constant rows hold at ss alone, but both are worst at the hot corners.
      - serious
-     - The doublet and time constant rows are judged at every corner (1.16 GHz at sf, 1.66 ns at ff). Planned:
-       the circuit that meets them. Not built yet.
-     - gain bench at every corner; open: preamp_doublet_ghz and preamp_tau_ns in signoff/pending
+     - Built: the pre-amplifier rows are judged at every corner. The redesigned column gives a doublet of 2.4 GHz at
+       ff (met) and an output time constant of 0.47 ns at ff (open).
+     - gain bench at every corner; preamp_tau_ns in signoff/pending
    * - R14
      - 388 uA against the 400 uA supply limit at tt.
      - moderate
-     - Planned: the goal of 320 uA with the idle trim current removed. Not built yet.
-     - open: supply_ua row
+     - Built: the idle trim current is gone and the goal of 320 uA is a [[goal]]. The redesigned column spends more on
+       its tail, and the current bench gives 394 uA at tt.
+     - supply_ua row and the supply goal; the goal stands in signoff/pending
    * - R15
      - Each leaf schematic is written by a Python generator.
      - style
-     - Planned: the schematics drawn in xschem as the sources. Not built yet.
-     - open
+     - Built: every leaf schematic is drawn in xschem as its circuit reads and is the source; the scripts that typed
+       them out are removed.
+     - reading
    * - R16
      - With no column current between reads, OUT and MIR drift toward VDD, and the reset opens 0.15 to 0.2 ns after
        the tail turns on, before they reach their read level.
      - fatal
-     - Planned: OUT and MIR within 50 mV of their read level when the reset opens, printed by the offset bench.
-       Not built yet.
-     - open
+     - Built: between reads OUT and MIR keep the level at which the last read left them, so the tail and mirror bring
+       them to their read level before the release; the offset bench prints MIR's distance from its read level at the
+       release.
+     - release_mv row (at most 50 mV, ten samples, every corner)
    * - R17
      - Magic's netlist can carry one device a finger, so the drawn column could add a quarter to the macro's
        devices, and the plan's benches summed to more than its CPU budget.
@@ -189,14 +196,16 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Trim slices cut like tail fingers cannot give a matched 1.5 mV step; a slice small enough has about 27%
        sigma and one column in four would not be monotonic.
      - serious
-     - Built: a DC bench of the DAC's current difference at all 32 codes on the ten samples at every corner, with the
-       project's row of at most 0.5 step (0.503 step at ss, sample 1). Planned: slices of the tail's length sized
-       for matching. Not built yet.
-     - trim_dnl bench and trim_dnl_steps row; open: trim_dnl_steps in signoff/pending
+     - Built: slices of the tail's length sized for matching (four 0.2 um x 2 um in series, 1.6 um2 a unit), and a DC
+       bench of the DAC's current difference at all 32 codes on the ten samples at every corner, each code from an
+       operating point of its own.
+     - trim_dnl_steps row (at most 0.5 step)
    * - R20
      - 0.45 ns at 18 dB needs a 2.8 GHz gain-bandwidth, about twice the tail current, beyond the 320 uA goal; the
        split bench's seven wordline levels leave 13 to 25% of its figure.
      - serious
-     - Planned: tail current, OUT capacitance and supply current set together at sf and ff; the split resolved to
-       5%. Not built yet.
-     - open: preamp_tau_ns in signoff/pending
+     - Built in part: the tail, the output's load and the supply current were set together. A 50 uA tail met 0.44 ns
+       at ff but took the supply current over 400 uA, so the tail is 45 uA and the output time constant 0.47 ns at ff.
+       The split bench runs nine halvings of the wordline level instead of seven and prints the distance between the
+       last wrong and the first right read as resolution_pct.
+     - preamp_tau_ns in signoff/pending; split bench

@@ -157,12 +157,38 @@ def leakage_bench():
     cycles = [("read", 0, [0] * COLUMNS)] * 3
     lines = ["line buffer standby leakage", GENERATED, ""] + fixture(cycles, clocked=False)
     lines += start_state(lambda row: checkerboard(row))
+    lines += ["", "* one sense column and one cell in standby beside the macro, each on supplies of its own, for the split",
+              "* of the standby current between periphery and array",
+              "vcolumn_supply column_vdd 0 {vdd}",
+              "vcolumn_pre column_vpre 0 {vpre}",
+              "vcolumn_ref column_ref 0 {vdd}",
+              "icolumn_ref column_ref column_ibias 10u",
+              "xcolumn_bias column_ibias column_vbn 0 bias",
+              "xcolumn column_bl column_blb 0 0 0 0 0 0 0 column_vdd column_dout column_vpre column_vbn column_vdd 0"
+              " sense_column",
+              "ccolumn_bl column_bl 0 40f", "ccolumn_blb column_blb 0 40f", "ccolumn_dout column_dout 0 10f",
+              "vcell_supply cell_vdd 0 {vdd}",
+              "vcell_bl cell_bl 0 {vpre}",
+              "vcell_blb cell_blb 0 {vpre}",
+              "xcell cell_bl cell_blb 0 cell_vdd 0 bitcell",
+              ".ic v(xcell.q)={vdd} v(xcell.qb)=0"]
     lines += transient(30)
-    lines += ["", ".control", "set num_threads=1", "save vvdd#branch vvpre#branch", "run",
+    lines += ["", ".control", "set num_threads=1",
+              "save vvdd#branch vvpre#branch vcolumn_supply#branch vcolumn_pre#branch vcell_supply#branch"
+              " vcell_bl#branch vcell_blb#branch", "run",
               "meas tran vdd_current avg i(vvdd) from=20n to=30n",
               "meas tran vpre_current avg i(vvpre) from=20n to=30n",
+              "meas tran column_vdd_current avg i(vcolumn_supply) from=20n to=30n",
+              "meas tran column_vpre_current avg i(vcolumn_pre) from=20n to=30n",
+              "meas tran cell_vdd_current avg i(vcell_supply) from=20n to=30n",
+              "meas tran cell_bl_current avg i(vcell_bl) from=20n to=30n",
+              "meas tran cell_blb_current avg i(vcell_blb) from=20n to=30n",
               f"let leakage_pa_per_bit = -(vdd_current + vpre_current) / {ROWS * COLUMNS} * 1e12",
-              "echo leakage_pa_per_bit = $&leakage_pa_per_bit", ".endc", ".end"]
+              "let column_standby_na = -(column_vdd_current + column_vpre_current) * 1e9",
+              "let cell_leakage_pa = -(cell_vdd_current + cell_bl_current + cell_blb_current) * 1e12",
+              "echo leakage_pa_per_bit = $&leakage_pa_per_bit",
+              "echo column_standby_na = $&column_standby_na",
+              "echo cell_leakage_pa = $&cell_leakage_pa", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

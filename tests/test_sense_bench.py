@@ -4,6 +4,7 @@ import math
 import pytest
 
 import sense_bench
+import offset
 import split
 from sense_bench import BenchError, Setting, bisect, flip_point, values, worst_magnitude
 
@@ -52,7 +53,11 @@ def test_worst_magnitude_in_both_orders():
 def test_least_split_is_the_weakest_correct_level():
     # the split grows with the wordline level as 100 mV a volt; a read is correct from 30 mV
     run = lambda level: Trial(level * 100 > 30, level * 100)
-    assert split.least_split_mv(run, steps=9) == pytest.approx(30, abs=0.5)
+    least, resolution = split.least_split_mv(run, steps=9)
+    assert least == pytest.approx(30, abs=0.5)
+    assert 0 < resolution < 2
+    assert split.least_split_mv(run, steps=5)[1] > 4 * resolution
+    assert split.least_split_mv(lambda level: Trial(True, level * 100), steps=5) == (pytest.approx(20.0 + 80 / 32), 0.0)
     with pytest.raises(BenchError):
         split.least_split_mv(lambda level: Trial(False, level * 100))
 
@@ -128,3 +133,59 @@ def test_change_gives_the_points_of_the_pulse():
     command = sense_bench.change("wl0", [(0.4, 0.5), (1.8, 0)], 1.2)
     assert "pwl(0 0.0000 0.4000n 0.0000 0.5000n 1.2000 1.8000n 1.2000 1.9000n 0.0000)" in source
     assert command == "alter @vwl0[pwl] = [ 0 0.0000 0.4000n 0.0000 0.5000n 0.6000 1.8000n 0.6000 1.9000n 0.0000 ]"
+
+
+def test_flips_give_memory_and_worst_in_both_orders():
+    found = offset.Flips(one_mv=2.0, zero_mv=-1.0, release_mv=12.0)
+    assert found.memory_mv == pytest.approx(3.0)
+    assert found.worst_mv == pytest.approx(2.0)
+    swapped = offset.Flips(one_mv=-1.0, zero_mv=2.0, release_mv=12.0)
+    assert swapped.memory_mv == pytest.approx(-3.0)
+    assert swapped.worst_mv == pytest.approx(2.0)
+    assert offset.Flips(-5.0, 1.0, 0).worst_mv == offset.Flips(1.0, -5.0, 0).worst_mv == 5.0
+
+
+class FakeColumn:
+    """Reads 1 when the injected split exceeds its flip point, which is lower by memory_mv after a 1."""
+
+    def __init__(self, flip_mv, memory_mv=0.0, vdd=1.2):
+        self.flip_mv, self.memory_mv, self.vdd = flip_mv, memory_mv, vdd
+        self.release_mv = 7.0
+
+    def two_reads(self, changes):
+        first_mv, second_mv = (step * 1000 * offset.COUPLING * self.vdd / 0.5 for step in
+                               (self._level(changes, 0), self._level(changes, 1)))
+        first = self.vdd if first_mv > self.flip_mv else 0.0
+        flip = self.flip_mv - (self.memory_mv if first else 0.0)
+        return first, self.vdd if second_mv > flip else 0.0, second_mv
+
+    @staticmethod
+    def _level(changes, cycle):
+        points = [change for change in changes if "inject_bl[" in change][0].split("[ ")[1].split(" ]")[0].split()
+        levels = [float(value) for value in points[1::2]]
+        return levels[2 + 4 * cycle]
+
+
+def test_trial_reads_after_the_asked_decision():
+    column = FakeColumn(flip_mv=3.0, memory_mv=2.0)
+    after_one = offset.flip_point(lambda split: offset.trial(column, "fake", 1, split), 24, 12)
+    after_zero = offset.flip_point(lambda split: offset.trial(column, "fake", 0, split), 24, 12)
+    assert after_one == pytest.approx(1.0, abs=0.05)
+    assert after_zero == pytest.approx(3.0, abs=0.05)
+
+
+def test_trial_fails_when_the_read_before_is_wrong():
+    column = FakeColumn(flip_mv=80.0)
+    with pytest.raises(BenchError):
+        offset.trial(column, "fake", 1, 0.0)
+
+
+def test_kick_is_the_split_with_nothing_injected():
+    # splits at SAE of 0.9 times the injected one, less 3 mV of the column's own kick
+    trials = [offset.Trial(False, 0.9 * injected - 3.0, injected) for injected in (-24.0, 12.0, 6.0, -3.0)]
+    assert offset.kick_mv(trials) == pytest.approx(-3.0)
+    assert offset.kick_mv(trials[::-1]) == pytest.approx(-3.0)
+    rising = [offset.Trial(False, 0.9 * injected + 3.0, injected) for injected in (-24.0, 12.0)]
+    assert offset.kick_mv(rising) == pytest.approx(3.0)
+    with pytest.raises(BenchError):
+        offset.kick_mv([offset.Trial(False, 1.0, 5.0), offset.Trial(True, 1.2, 5.0)])

@@ -113,27 +113,29 @@ d_cosim, xschem, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP 
 |---|---|---|
 | bitcell | cells/bitcell.sch | 6T cell, pull-down 0.5 um, access 0.3 um, pull-up 0.15 um (cell ratio 1.7) |
 | precharge | cells/precharge.sch | 1.5 um PMOS to VPRE on each bitline and a 1 um PMOS equalizer |
-| preamp | cells/preamp.sch | NMOS pair 4 um x 0.5 um (2 um2), PMOS mirror 8 um x 0.25 um, 20 uA tail switched by PAE, output shorted to the mirror node while PRE_N is low |
-| trim_dac | cells/trim_dac.sch | 31 switched units and one fixed unit of 0.13 uA (one device a bit, one 0.15 um x 5 um finger a unit), steered to the output or the mirror leg by T4..T0 |
-| sense_latch | cells/sense_latch.sch | pass gates that isolate as SAE rises, inverter-pair latch, hold latch and DOUT driver |
+| preamp | cells/preamp.sch | NMOS pair 8 um x 0.25 um (2 um2), PMOS mirror 10 um x 0.25 um, 45 uA tail (2 um long, from VBN) switched above by PAE, output shorted to the mirror node while PRE_N is low |
+| trim_dac | cells/trim_dac.sch | 31 steered units and one fixed unit of 0.28 uA, each four 0.2 um x 2 um slices in series from VBN (the tail's length), switched above by PAE and steered to the output or the mirror leg by T4..T0 |
+| sense_latch | cells/sense_latch.sch | inputs coupled from OUT and MIR through 6 fF capacitors and held near VPRE while PRE_N is low, inverter-pair latch (StrongARM) fired by SAE, NOR hold latch and DOUT driver |
 | sense_column | cells/sense_column.sch | precharge, preamp, trim_dac and sense_latch of one column |
 | write_driver | cells/write_driver.sch | NMOS stacks that pull BL (DIN = 0) or BLB (DIN = 1) to VSS while WDE is high |
 | input_latch | cells/input_latch.sch | static latch, transparent while the internal clock is low |
 | predecoder | cells/predecoder.sch | 2-to-4 predecoder |
 | row_driver | cells/row_driver.sch | NAND3 of two predecoded lines and WLEN, wordline driver |
 | control | cells/control.sch | clock buffer and a tapped long-channel delay chain whose windows give PAE, PRE_N, WLEN, SAE and WDE |
-| bias | cells/bias.sch | IBIAS diode, rppd and cap_cmim filter on VBN |
+| bias | cells/bias.sch | IBIAS diode (2 um x 2 um, the tail's length), rppd and a 2.4 pF cap_cmim on VBN |
 | array | netlist/array.spice | 16 x 16 bitcells with estimated wire loads |
 | decoder | netlist/decoder.spice | two predecoders and 16 row drivers |
 | line_buffer | netlist/line_buffer.spice | the macro |
 
-The leaf schematics, the array, the macro and the macro benches are typed out by the scripts in scripts/, which are
-committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
+The leaf schematics in cells/ are drawn in xschem and are the sources. The array, the macro and the macro benches
+are typed out by the scripts in scripts/, which are committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
 build/cells/, and signoff simulates only those netlists.
 
-In a read the rising edge of CLK raises PAE while precharge still holds the bitlines, then PRE_N rises, the short
-across the pre-amplifier opens and the wordline rises. SAE rises at least 1.0 ns after the wordline at ss, the pass
-gates isolate the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when V(BL) > V(BLB)). A write
+In a read the rising edge of CLK raises PAE while precharge still holds the bitlines, so the tail and the trim
+slices start and OUT and MIR settle from the level at which the last read left them. Then PRE_N rises, the short
+across the pre-amplifier and the hold on the latch inputs open, and the wordline rises. SAE rises at least 1.0 ns
+after the wordline at ss and fires the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when
+V(BL) > V(BLB)). PAE falls before PRE_N, and no current flows in a column between reads. A write
 replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
 the rising edge of CLK until the self-timed pulse ends, about 3 ns after it at ss.
 
