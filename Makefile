@@ -67,10 +67,12 @@ test: all layout pytest
 read: all
 	signoff sim signoff/line_buffer.toml access --corner tt
 
-# needs matplotlib and a finished snm run of the worst point
+# needs matplotlib and KLayout's Python module
 plots:
 	signoff sim signoff/line_buffer.toml snm --corner fs --at temp=85 --samples 20
 	$(PYTHON) scripts/plot_butterfly.py build/signoff/line_buffer.sim.snm/spec/snm/fs_temp_85.0_vdd_1.08_sample_3 doc/plots/butterfly.png "fs, 1.08 V, 85 C, sample 3"
+	$(MAKE) layout
+	$(PYTHON) scripts/plot_layout.py
 
 clean:
 	rm -rf build

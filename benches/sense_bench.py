@@ -205,7 +205,7 @@ def control_sources(vdd, cycles, wordline=None):
         pre += [(start + PRE_RISE, 1), (start + PRE_FALL, 0)]
         sae += [(start + SAE_RISE, 1), (start + SAE_FALL, 0)]
     # PAE starts high, so that the operating point is the column's read bias with its reset closed, the state
-    # in which reads leave it; from an operating point with PAE low OUT and MIR would start near VSS
+    # in which reads leave it; from an operating point with PAE low the idle mirror would hold OUT and MIR near VDD
     lines = [pulse("pae", "pae", pae, vdd, level=1.0), pulse("pre_n", "pre_n", pre, vdd), pulse("sae", "sae", sae, vdd)]
     return "\n".join(lines)
 

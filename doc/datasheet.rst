@@ -81,7 +81,7 @@ Results
 The table of results, with the corner and the run that made each figure, is in the README. All figures are from
 schematic netlists. The sense column is not drawn yet, so no figure is from an extracted layout.
 
-In standby (clock stopped) the leakage bench at ff, 85 C gave 6.3 nA a bit for the whole macro, 1.6 uA in all.
-Of that, the array's 256 cells take about 0.54 uA (2.1 nA a cell, from one cell on supplies of its own in the same
-run) and the periphery the rest, about 1.07 uA, of which the 16 sense columns take 0.34 uA (21 nA a column, from
-one column on supplies of its own).
+In standby (clock stopped) the leakage bench at ff, 85 C gave 6.27 nA a bit for the whole macro, 1.61 uA in all, in
+the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the
+array's 256 cells take about 0.54 uA and the periphery the rest, about 1.07 uA; one sense column on supplies of its
+own took 21.4 nA, so the 16 sense columns take 0.34 uA of the periphery's share.

@@ -204,6 +204,13 @@ Benches and tools
    * - Failure
      - Cause
      - Fix
+   * - The sense column's netlist kept the old tail after the preamp's schematic changed.
+     - The Makefile rebuilt a netlist only when its own schematic changed, and the column's netlist holds its
+       parts' subcircuits.
+     - The column's netlist depends on its four parts' schematics.
+   * - The planted bitcell fault stopped applying (the sign-off run failed its faults check).
+     - The patch was written against the bitcell schematic as a row of devices, before it was redrawn.
+     - The patch was written again against the drawn schematic.
    * - Netlists of hierarchical schematics had every child missing.
      - The kit's xschemrc reads the kit's name from the environment, where another kit was set, and stopped.
      - The project's xschemrc sets the kit's name before it reads the kit's file, and the Makefile fails on a
@@ -227,6 +234,28 @@ Benches and tools
    * - Comparisons in ngspice's control language gave wrong counts.
      - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
      - Benches use gt, lt and explicit branches.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The drawn column carries 20.0 fF of wiring on OUT and 23.1 fF on MIR (Magic's extraction), against a budget
+       of about 10 fF of devices and wire on OUT, and the extracted column's output time constant is 1.06 ns at tt
+       (0.82 to 1.13 ns over the corners).
+     - OUT and MIR run the column's length past the trim on Metal4 beside VDD, VSS and PRE_N (4.2, 3.7 and 2.0 fF
+       on OUT), and 3.1 fF lies between OUT and MIR themselves. A first draw had 33.7 fF on MIR, mostly the
+       mirror's gate poly over its well and PRE's track beside MIR.
+     - Not fixed. The line buffer's benches still simulate the schematic; a floorplan that keeps the pair, the
+       mirror, the steering drains and the latch's capacitors within a few micrometres comes next.
+   * - Magic extracts 126 devices from the column against the schematic's 92.
+     - One device a finger in the pair, the mirror and the tail (34 fingers for 10 devices) and 10 shorted dummies.
+     - Not fixed; it counts against the sign-off time once the macro simulates the drawn column.
 
 Sign-off time
 -------------

@@ -182,9 +182,12 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Magic's netlist can carry one device a finger, so the drawn column could add a quarter to the macro's
        devices, and the plan's benches summed to more than its CPU budget.
      - serious
-     - Planned: long devices with few fingers or an extraction with parallel fingers merged, and one ss checkerboard
-       timed on the extracted macro before the layout is frozen. Not built yet.
-     - open: sense_column_layout in signoff/pending
+     - Built in part: layout/sense_column.tcl draws the column, 8.0 um x 99 um, with few long fingers; Magic extracts
+       126 devices against the schematic's 92 (116 fingers and 10 shorted dummies). The line buffer's benches still
+       run on the schematic, because the drawn column carries 20 fF of wiring on OUT, and the ss checkerboard on the
+       extracted macro has not been timed.
+     - sense_column configuration (DRC, LVS, the gain row and the layout fault); open: sense_column_layout in
+       signoff/pending
    * - R18
      - A trial in the same process could see a new mismatch draw.
      - not a fault
@@ -207,5 +210,5 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Built in part: the tail, the output's load and the supply current were set together. A 50 uA tail met 0.44 ns
        at ff but took the supply current over 400 uA, so the tail is 45 uA and the output time constant 0.47 ns at ff.
        The split bench runs nine halvings of the wordline level instead of seven and prints the distance between the
-       last wrong and the first right read as resolution_pct.
-     - preamp_tau_ns in signoff/pending; split bench
+       last wrong and the first right read as resolution_pct: 5% or less in 47 of 50 runs, 16.4% at worst (fs).
+     - preamp_tau_ns and split_resolution_pct in signoff/pending

@@ -25,35 +25,42 @@ and the wordline pulse stays short.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 with the
-kit's models, from the benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this
-release's circuits and benches, which took 46 minutes of wall time on 8 cores (2,764 s). The corners are tt
-(1.20 V, 27 C), ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at
-0.85 V. The rows marked "extracted" in the specification are held to the schematic until the sense column is drawn,
-and the list of open items says so.
+Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
+benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
+benches, which took 41 minutes of wall time on 8 cores (2,487 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+-20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The sense column is
+drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to its
+schematic, and the list of open items says so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
-| Read access, clock edge to DOUT | at most 3.5 ns | 2.75 ns | ss | met |
-| Minimum split read correctly after trim | at most 40 mV | 24.3 mV | ss, sample 9 | met |
-| Sense offset after trim, held over supply and temperature | at most 6 mV | 11.0 mV | ss, sample 9 (7 of 50 beyond 6 mV) | open (signoff/pending) |
-| Sense offset before trim, 27 C, 1.2 V | printed | 16.8 mV | ss, sample 5 (50 samples from 0.13 mV) | printed |
-| Pre-amplifier differential gain | at least 18 dB | 20.3 dB | sf | met |
+| Read access, clock edge to DOUT | at most 3.5 ns | 2.89 ns | ss | met |
+| Minimum split read correctly after trim | at most 40 mV | 17.0 mV | sf, sample 2 | met |
+| Sense offset after trim, held over supply and temperature | at most 6 mV | 9.36 mV | fs, sample 5, 1.08 V, 85 C (1 of 50 beyond 6 mV) | open (signoff/pending) |
+| Sense offset before trim, 27 C, 1.2 V | printed | 10.7 mV | fs (50 samples from 0.20 mV) | printed |
+| Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
-| Supply current, continuous reads at 100 MHz | at most 400 uA | 389 uA | tt | met |
-| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 225 nA | ff | missed (stretch) |
-| Readable split (stretch) | at most 25 mV | 24.3 mV | ss, sample 9 | met (stretch) |
+| Supply current, continuous reads at 100 MHz | at most 400 uA | 394 uA | tt | met |
+| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 6.27 nA | ff | missed (stretch) |
+| Readable split (stretch) | at most 25 mV | 17.0 mV | sf, sample 2 | met (stretch) |
 
-The project holds more rows of its own: decoder addressing at every corner, the order of the control sequence,
-wordline to SAE at ss, writes from the opposite stored bit, write and restore times, the cell read current, the
-trim's sign, the trim's largest DNL on the ten samples at every corner (0.503 step at ss, sample 1, against 0.5:
-open), and the pre-amplifier's doublet and output time constant, now at every corner (1.16 GHz at sf and 1.66 ns
-at ff: open). The sign-off run prints them all. The offset and split figures moved from the release before,
-since the trim units of each bit became one device and every sample drew new mismatch; the nominal circuit is the
-same.
+The project holds more rows of its own, which the sign-off run prints: decoder addressing at every corner, the
+order of the control sequence, wordline to SAE at ss (1.08 ns), writes from the opposite stored bit, write and
+restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met),
+the pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open),
+the decision memory (1.19 mV at ss, sample 7, against 1 mV: open), MIR's distance from its read level at the
+release (33.9 mV at fs, sample 4, against 50 mV, met) and the split bench's resolution (16.4% at fs, sample 4,
+against 5%: open). The project's goal for the supply current, 320 uA, is open at 394 uA. The drawn column's own
+configuration, signoff/sense_column.toml, passes DRC, LVS and its planted layout fault; its gain row is met on the
+extracted column at every corner (18.39 dB at sf) but stays open until the bias block is drawn too.
+
+In standby, at ff and 85 C, the leakage bench gives 6.27 nA a bit for the macro (1.61 uA). One cell beside the
+macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 1.07 uA; one
+sense column beside the macro takes 21.4 nA, so the 16 columns take 0.34 uA of it. No current flows in a column
+between reads.
 
 ### Sign-off time
 
@@ -61,32 +68,32 @@ The sign-off run must fit in CI's 120 minutes, and the architecture budgets 60 m
 aiming at 45 (Line buffer architecture, Verification).
 The table gives each bench's runs, the sum of their run times (each run has a core of its own, so this stands for
 CPU time) and the wall time from its first start to its last end, as `.ci/run` printed them with
-`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 778 summed minutes
-and 112 minutes of wall time in CI.
+`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 284 summed minutes
+and 46 minutes of wall time.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| checkerboard | 5 | 77.0 | 25.7 |
-| inverse | 5 | 70.2 | 31.1 |
-| offset | 50 | 49.5 | 8.1 |
-| split | 50 | 37.8 | 8.7 |
-| access | 5 | 17.6 | 5.8 |
-| words | 1 | 13.6 | 13.6 |
-| current | 1 | 9.6 | 9.6 |
-| decoder | 5 | 3.0 | 0.8 |
-| control | 5 | 1.6 | 0.5 |
-| snm | 201 | 1.5 | 1.5 |
-| trim_dnl | 50 | 1.1 | 0.2 |
-| leakage | 1 | 1.1 | 1.1 |
-| trim_sign | 5 | 0.7 | 0.3 |
+| offset | 50 | 65.1 | 9.2 |
+| checkerboard | 5 | 58.8 | 12.8 |
+| inverse | 5 | 58.4 | 22.6 |
+| split | 50 | 43.5 | 9.1 |
+| access | 5 | 13.6 | 4.0 |
+| words | 1 | 10.9 | 10.9 |
+| current | 1 | 4.5 | 4.5 |
+| decoder | 5 | 3.3 | 1.0 |
+| control | 5 | 2.9 | 1.0 |
+| trim_dnl | 50 | 2.2 | 0.5 |
+| snm | 201 | 1.6 | 2.1 |
+| leakage | 1 | 1.5 | 1.5 |
+| trim_sign | 5 | 0.5 | 0.2 |
 | write | 5 | 0.2 | 0.1 |
-| gain | 5 | 0.0 | 0.1 |
-| all | 394 | 284.3 | |
+| gain | 5 | 0.1 | 0.1 |
+| all | 394 | 267.0 | |
 
-The macro runs took 12 to 14 minutes each, except the checkerboard at tt (26 minutes; it also took twice as long as
-the others in an earlier run, and the cause is not found yet) and the inverse at sf (19 minutes). signoff starts
-the benches in the order of their rows, locked rows first, so the words run, a project row, started 32 minutes into
-the run and ended it 14 minutes later.
+The eleven macro runs took 10.8 to 12.7 minutes each, with 92 devices a column instead of 125 in the release
+before (the checkerboard at tt, 26 minutes in the release before, took 12.2). The offset bench now finds each held
+flip point twice, after a 1 and after a 0, which took its time from 49.5 to 65.1 summed minutes. The drawn column's
+configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
 
 ## Getting started
 
@@ -99,13 +106,15 @@ make setup read
 make test
 ```
 
-`make test` runs the pytest tests and then `signoff run signoff/line_buffer.toml`, and prints the list of open
-items, signoff/pending. `bash .ci/run` does the same from an empty HOME, as CI does.
+`make test` draws the sense column, runs the pytest tests, then `signoff run signoff/line_buffer.toml` (the macro
+and its blocks on their schematics) and `signoff run signoff/sense_column.toml` (the drawn column), and prints the
+list of open items, signoff/pending. `bash .ci/run` does the same from an empty HOME, as CI does.
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner
 and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending with its reason. It also needs ngspice 45 with OSDI and
-d_cosim, xschem, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP SG13G2 kit.
+d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP SG13G2
+kit.
 
 ## Design
 
@@ -126,6 +135,13 @@ d_cosim, xschem, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP 
 | array | netlist/array.spice | 16 x 16 bitcells with estimated wire loads |
 | decoder | netlist/decoder.spice | two predecoders and 16 row drivers |
 | line_buffer | netlist/line_buffer.spice | the macro |
+
+The sense column is also drawn: layout/sense_column.tcl is a Magic script (`make layout` runs it and writes the
+GDS into build/layout/) that places the kit's device generators and wires them, 8.0 um wide and 99 um tall, with
+the input pair and the mirror interdigitated about their centre, the trim slices in two rows under bars of the
+tail's length with dummies at both ends, and every port labelled on metal (doc/plots/sense_column_layout.png).
+signoff/sense_column.toml holds it to DRC, LVS and the gain row. The line buffer's benches still simulate the
+column's schematic, because the drawn column carries 20 fF of wiring on OUT against a 10 fF budget.
 
 The leaf schematics in cells/ are drawn in xschem and are the sources. The array, the macro and the macro benches
 are typed out by the scripts in scripts/, which are committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
