@@ -79,7 +79,8 @@ Results
 -------
 
 The table of results, with the corner and the run that made each figure, is in the README. All figures are from
-schematic netlists. The sense column is not drawn yet, so no figure is from an extracted layout.
+schematic netlists. The sense column is drawn (8.0 um x 99 um, 797 um2) and clean in DRC and LVS, but the line
+buffer's figures are still from its schematic; the drawn column's own figures are in the README.
 
 In standby (clock stopped) the leakage bench at ff, 85 C gave 6.27 nA a bit for the whole macro, 1.61 uA in all, in
 the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the

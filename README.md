@@ -27,7 +27,7 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
-benches, which took 41 minutes of wall time on 8 cores (2,487 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+benches, which took 44 minutes of wall time on 8 cores (2,624 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The sense column is
 drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to its
 schematic, and the list of open items says so.
@@ -73,26 +73,26 @@ and 46 minutes of wall time.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| offset | 50 | 65.1 | 9.2 |
-| checkerboard | 5 | 58.8 | 12.8 |
-| inverse | 5 | 58.4 | 22.6 |
-| split | 50 | 43.5 | 9.1 |
-| access | 5 | 13.6 | 4.0 |
-| words | 1 | 10.9 | 10.9 |
+| offset | 50 | 67.8 | 9.7 |
+| inverse | 5 | 58.8 | 22.8 |
+| checkerboard | 5 | 57.5 | 12.6 |
+| split | 50 | 43.8 | 9.3 |
+| access | 5 | 14.2 | 4.6 |
+| words | 1 | 12.2 | 12.2 |
 | current | 1 | 4.5 | 4.5 |
-| decoder | 5 | 3.3 | 1.0 |
-| control | 5 | 2.9 | 1.0 |
-| trim_dnl | 50 | 2.2 | 0.5 |
-| snm | 201 | 1.6 | 2.1 |
-| leakage | 1 | 1.5 | 1.5 |
-| trim_sign | 5 | 0.5 | 0.2 |
-| write | 5 | 0.2 | 0.1 |
+| decoder | 5 | 3.5 | 1.1 |
+| control | 5 | 3.3 | 1.0 |
+| trim_dnl | 50 | 2.4 | 0.5 |
+| snm | 201 | 2.0 | 2.3 |
+| leakage | 1 | 1.7 | 1.7 |
+| trim_sign | 5 | 0.6 | 0.2 |
+| write | 5 | 0.2 | 0.2 |
 | gain | 5 | 0.1 | 0.1 |
-| all | 394 | 267.0 | |
+| all | 394 | 272.7 | |
 
-The eleven macro runs took 10.8 to 12.7 minutes each, with 92 devices a column instead of 125 in the release
-before (the checkerboard at tt, 26 minutes in the release before, took 12.2). The offset bench now finds each held
-flip point twice, after a 1 and after a 0, which took its time from 49.5 to 65.1 summed minutes. The drawn column's
+The eleven macro runs took 10.7 to 12.6 minutes each, with 92 devices a column instead of 125 in the release
+before (the checkerboard at tt, 26 minutes in the release before, took 11.9). The offset bench now finds each held
+flip point twice, after a 1 and after a 0, which took its time from 49.5 to 67.8 summed minutes. The drawn column's
 configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
 
 ## Getting started
