@@ -28,13 +28,20 @@ netlist/line_buffer.spice: scripts/write_line_buffer.py
 $(MACRO_BENCHES:%=benches/%.sp) &: scripts/write_macro_benches.py
 	$(PYTHON) scripts/write_macro_benches.py
 
-layout: build/layout/sense_column.gds
+layout: build/layout/sense_column.gds build/layout/bias.gds
 
-build/layout/sense_column.gds: layout/sense_column.tcl $(patsubst %,build/cells/%.spice,precharge preamp trim_dac sense_latch)
+build/layout/sense_column.gds: layout/sense_column.tcl layout/draw.tcl $(patsubst %,build/cells/%.spice,precharge preamp trim_dac sense_latch)
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/layout/magic.log
 	@test -f $@ || test -n "$(PART)" || { grep -i error build/layout/magic.log; exit 1; }
+
+build/layout/bias.gds: layout/bias.tcl layout/draw.tcl scripts/extblock.py build/cells/bias.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/layout/bias.log
+	@test -f $@ || { grep -i error build/layout/bias.log; exit 1; }
+	$(PYTHON) scripts/extblock.py $@ || { rm -f $@; exit 1; }
 
 rtl: build/rtl/trim_search.vvp build/rtl/trim_search_1.vvp
 

@@ -17,10 +17,11 @@ vdecoder vdd vdd_decoder 0
 
 xdut clk we cal cki pre_n pae wlen sae wde vdd_control 0 control
 
-* column loads, 16 columns of 5 fF and 64 um of wire
-cpre pre_n 0 100f
-cpae pae 0 100f
-csae sae 0 90f
+* column loads, 16 columns (7.4, 6.1 and 4.1 fF on PRE_N, PAE and SAE, from a transient of the column's
+* input charge at tt) and 20 fF of wire
+cpre pre_n 0 138f
+cpae pae 0 118f
+csae sae 0 86f
 cwde wde 0 80f
 * 22 input latches and wire
 ccki cki 0 100f

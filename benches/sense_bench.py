@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -10,21 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VVP = ROOT / "build" / "rtl" / "trim_search_1.vvp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# bench timing of one cycle, ns from its start
-CYCLE = 4.0
-PAE_RISE = 0.1
-PRE_RISE = 0.3
-WL_RISE = 0.4
-SAE_RISE = 1.4
-WL_FALL = 1.8
-PAE_FALL = 1.75
-PRE_FALL = 1.9
-SAE_FALL = 2.3
-CLOCK_FALL = 2.6
+# bench clock, ns from the start of a cycle. CLK stays high until the self-timed pulse has ended at every corner
+# (3.66 ns after CLK at ss, 1.08 V, 85 C) and low for 2.7 ns, since the delay chain's nodes take 2.5 ns to reset at
+# ss and a shorter low time delays PAE and PRE_N of the next read; the control block sets every edge inside a read.
+# The cycle is shorter than the macro's 10 ns, so the column idles 4 to 5 ns between reads instead of 7 to 8.
+CYCLE = 6.6
+CLOCK_RISE = 0.2
+CLOCK_FALL = 4.1
 EDGE = 0.1
-# largest time step, ns: 5 ps moved a flip point by less than 0.001 mV from 10 ps, while 20 and 50 ps moved it by
-# up to 0.5 mV and changed a search's code
-STEP = 0.01
+# DOUT of a read is taken this far into its cycle, at least 0.8 ns after SAE; at ss, 1.08 V, 85 C SAE rises 2.18 ns
+# after CLK and the latch at 1.08 V takes 0.5 ns to decide
+DECIDED = 3.5
+# largest time step, ns: against 10 ps, 25 ps changed the trim search's code by one step in 2 of 10 samples at ss
+# and moved the other flip points by one interval of their search at most, in 45% of the time
+STEP = 0.025
 TROUBLE = r"(?im)^.*(error|timestep too small|aborted|singular matrix).*$"
 
 
@@ -158,15 +158,26 @@ def bisect(reads_one, low, high, steps):
     return low, high, seen[low], seen[high]
 
 
-def flip_point(run_trial, range_mv, steps):
+@dataclasses.dataclass
+class Flip:
+    """Where a search over injected splits found the decision to flip: split_mv as measured at SAE, edge_mv the
+    lower end of the last interval, as injected, and beyond when every trial decided alike, so that the flip lies
+    beyond the bound split_mv."""
+    split_mv: float
+    edge_mv: float
+    beyond: bool
+
+
+def flip_point(run_trial, low, high, steps):
     """The split at which the decision flips, between the last trial that read 0 and the first that read 1, as
-    measured at SAE. A flip beyond the range gives the range's bound, with its sign."""
-    low, high, at_low, at_high = bisect(run_trial, -range_mv, range_mv, steps)
+    measured at SAE, for a flip between the injected splits low and high."""
+    bound_low, bound_high = low, high
+    low, high, at_low, at_high = bisect(run_trial, low, high, steps)
     if at_low is None:
-        return -range_mv
+        return Flip(bound_low, low, True)
     if at_high is None:
-        return range_mv
-    return (at_low.split_mv + at_high.split_mv) / 2
+        return Flip(bound_high, low, True)
+    return Flip((at_low.split_mv + at_high.split_mv) / 2, low, False)
 
 
 def worst_magnitude(numbers):
@@ -195,19 +206,23 @@ def change(name, steps, vdd, level=0.0):
     return f"alter @v{name}[pwl] = [ {points(steps, vdd, level)} ]"
 
 
-def control_sources(vdd, cycles, wordline=None):
-    """PAE, PRE_N and SAE for a number of cycles, and a wordline pulse in the cycles named in wordline."""
-    pae, pre, sae, wl = [], [], [], []
-    for k in range(cycles):
-        start = k * CYCLE
-        pae += [(start + PAE_RISE, 1)] if k else []
-        pae += [(start + PAE_FALL, 0)]
-        pre += [(start + PRE_RISE, 1), (start + PRE_FALL, 0)]
-        sae += [(start + SAE_RISE, 1), (start + SAE_FALL, 0)]
-    # PAE starts high, so that the operating point is the column's read bias with its reset closed, the state
-    # in which reads leave it; from an operating point with PAE low the idle mirror would hold OUT and MIR near VDD
-    lines = [pulse("pae", "pae", pae, vdd, level=1.0), pulse("pre_n", "pre_n", pre, vdd), pulse("sae", "sae", sae, vdd)]
-    return "\n".join(lines)
+def clock(cycles):
+    """CLK steps that start a read in each of a number of cycles."""
+    return [point for k in range(cycles) for point in ((k * CYCLE + CLOCK_RISE, 1), (k * CYCLE + CLOCK_FALL, 0))]
+
+
+def control(vdd, cycles, cal="vcal cal_source 0 0\nrcal cal_source cal 50", wlen_load="76f"):
+    """The control block on transistors from a CLK through 50 ohm, loaded with the rest of the macro: its column
+    pins with 15 columns more (7.4, 6.1 and 4.1 fF each on PRE_N, PAE and SAE) and 20 fF of wire, WLEN with the
+    row drivers that the bench leaves out (3.5 fF each) and wire. cal holds the lines that drive CAL."""
+    return "\n".join([
+        pulse("clk", "clk", clock(cycles), vdd),
+        "vwe we_source 0 0\nrwe we_source we 50",
+        cal,
+        "xcontrol clk we cal cki pre_n pae wlen sae wde vdd 0 control",
+        "cload_pre_n pre_n 0 131f\ncload_pae pae 0 112f\ncload_sae sae 0 82f",
+        f"cload_wlen wlen 0 {wlen_load}\ncload_wde wde 0 80f\ncload_cki cki 0 100f",
+    ])
 
 
 def supplies(vdd, vpre):
@@ -231,43 +246,71 @@ def trim_sources(code, vdd):
 
 
 class Column:
-    """The column in one simulator for reads of two cycles at one supply, temperature and code; each trial changes
-    the sources named in its commands. loads holds the deck lines that hold the bitlines."""
+    """The column and the control block in one simulator for reads of two cycles at one supply, temperature and
+    code; each trial changes the sources named in its commands. loads holds the deck lines that hold the bitlines,
+    wlen_load the load of WLEN."""
 
-    def __init__(self, setting, name, vdd, temp, code, loads):
+    def __init__(self, setting, name, vdd, temp, code, loads, wlen_load="76f"):
         self.vdd = vdd
         netlist = "\n".join([
             COLUMN,
             supplies(vdd, setting.vpre),
-            control_sources(vdd, 2),
+            control(vdd, 2, wlen_load=wlen_load),
             loads,
             trim_sources(code, vdd),
+            "* the first read starts with OUT and MIR near their read level, as after a read; from the operating point",
+            "* of a stopped clock they fall 0.5 V when PAE rises and pull the latch's inputs off VPRE",
+            f".ic v(xcolumn.out)={vdd - 0.5:.3f} v(xcolumn.mir)={vdd - 0.5:.3f}",
+            "* with the tail and trim units off, nodes of the column float at the operating point, which failed to",
+            "* converge at fs in 5 of 10 samples of the split bench without a 1 Tohm shunt on every node (1 pA at 1 V)",
+            "* the operating point skips its first direct iteration, which took 600 of its 800 iterations",
+            ".option rshunt=1e12 noopiter",
             f".param vdd={vdd}",
             f".temp {temp}",
         ])
         self.simulator = Simulator(setting, name, netlist)
         self.trials = 0
         self.release_mv = math.nan
+        self.timing = {}
 
     def two_reads(self, changes):
         """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV).
-        The level of MIR at the second read's release, less its level at SAE, in mV, is kept in release_mv."""
+        The level of MIR at the second read's release, less its level at SAE, in mV, is kept in release_mv, and
+        the second read's edges of PRE_N and SAE from the start of the run, in ns, in timing."""
         self.trials += 1
-        first, second, split, released, settled = (f"{what}_{self.trials}" for what in
-                                                   ("first", "second", "split", "released", "settled"))
+        half = self.vdd / 2
+        edges = {"pre_rise": f"v(pre_n)={half} rise=2", "sae_rise": f"v(sae)={half} rise=2"}
+        names = {what: f"{what}_{self.trials}" for what in
+                 ["first", "second", "split", "released", "settled", *edges]}
         found = self.simulator.run([
             *changes,
-            f"tran 10p {2 * CYCLE}n 0 {STEP}n",
-            f"meas tran {first} find v(dout) at={CYCLE - 0.3}n",
-            f"meas tran {second} find v(dout) at={2 * CYCLE - 0.3}n",
+            f"tran 10p {CYCLE + DECIDED + 0.1}n 0 {STEP}n",
+            f"meas tran {names['first']} find v(dout) at={CYCLE - 0.3}n",
+            f"meas tran {names['second']} find v(dout) at={CYCLE + DECIDED}n",
             "let difference = v(bl) - v(blb)",
-            f"meas tran {split} find difference at={CYCLE + SAE_RISE + 0.05}n",
-            f"meas tran {released} find v(xcolumn.mir) at={CYCLE + PRE_RISE + EDGE / 2}n",
-            f"meas tran {settled} find v(xcolumn.mir) at={CYCLE + SAE_RISE}n",
+            f"meas tran {names['split']} find difference when {edges['sae_rise']}",
+            f"meas tran {names['released']} find v(xcolumn.mir) when {edges['pre_rise']}",
+            f"meas tran {names['settled']} find v(xcolumn.mir) when {edges['sae_rise']}",
+            *(f"meas tran {names[what]} when {edge}" for what, edge in edges.items()),
             "destroy all",
-        ], [first, second, split, released, settled])
-        self.release_mv = (found[released] - found[settled]) * 1000
-        return found[first], found[second], found[split] * 1000
+        ], list(names.values()))
+        self.release_mv = (found[names["released"]] - found[names["settled"]]) * 1000
+        self.timing = {what: found[names[what]] * 1e9 for what in edges}
+        if self.timing["sae_rise"] > CYCLE + DECIDED - 0.8:
+            raise BenchError(f"{self.simulator.name}: SAE rose at {self.timing['sae_rise']:.3f} ns, too late for DOUT"
+                             f" at {CYCLE + DECIDED} ns")
+        return found[names["first"]], found[names["second"]], found[names["split"]] * 1000
+
+    def first_edges(self):
+        """The first read's rise of PRE_N and of SAE, ns from the start of the run, before any trial."""
+        half = self.vdd / 2
+        found = self.simulator.run([
+            f"tran 10p {CLOCK_FALL}n 0 {STEP}n",
+            f"meas tran edge_pre when v(pre_n)={half} rise=1",
+            f"meas tran edge_sae when v(sae)={half} rise=1",
+            "destroy all",
+        ], ["edge_pre", "edge_sae"])
+        return found["edge_pre"] * 1e9, found["edge_sae"] * 1e9
 
     def close(self):
         self.simulator.close()
@@ -282,45 +325,54 @@ class Column:
 COLUMN = "xcolumn bl blb pre_n pae sae t0 t1 t2 t3 t4 dout vpre vbn vdd 0 sense_column\ncdout dout 0 10f"
 
 
-def search(setting, name, loads):
-    """Run the trim search of rtl/trim_search.sv against the column through d_cosim at 27 C and 1.2 V.
-    Returns (code, flagged). loads holds the deck lines that hold the bitlines."""
+def search(setting, name, loads, wlen_load="76f"):
+    """Run the trim search of rtl/trim_search.sv against the column and the control block through d_cosim at 27 C
+    and 1.2 V: the search drives CAL and TRIM and reads DOUT. Returns (code, flagged). loads holds the deck lines
+    that hold the bitlines."""
     if not SEARCH_VVP.is_file():
         raise BenchError(f"{SEARCH_VVP} is missing; run make first")
     shutil.copyfile(SEARCH_VVP, setting.folder / "search.vvp")
-    vdd, cycles = 1.2, 7
-    clock = [(k * CYCLE, 1) for k in range(1, cycles)]
-    clock = [point for start, _ in clock for point in ((start, 1), (start + CLOCK_FALL, 0))]
+    # a cycle that starts the search and five trials; the last code arrives 0.5 ns after the last falling edge
+    vdd, cycles = 1.2, 6
+    end = (cycles - 1) * CYCLE + CLOCK_FALL + 0.9
     body = "\n".join([
         COLUMN,
         supplies(vdd, setting.vpre),
-        control_sources(vdd, cycles),
+        control(vdd, cycles, cal="rcal cal_source cal 50", wlen_load=wlen_load),
         loads,
-        pulse("clock", "clock", [(point[0] - PAE_RISE, point[1]) for point in clock], vdd),
         pulse("reset", "reset", [(0.1, 0), (0.3, 1)], vdd, level=1),
-        pulse("start", "start", [(0.3, 1), (2 * CYCLE, 0)], vdd),
+        pulse("start", "start", [(0.3, 1), (CYCLE, 0)], vdd),
         f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "* the logic's output delay stands for the flops and output buffers of the routed search",
         '.model trim_search d_cosim simulation="ivlng" sim_args=["./search.vvp"] delay=0.5n',
-        "alogic_in [clock reset start dout] [clock_d reset_d start_d dout_d] to_logic",
+        "alogic_in [clk reset start dout] [clock_d reset_d start_d dout_d] to_logic",
         "asearch [clock_d reset_d start_d dout_d] [cal_d done_d t4_d t3_d t2_d t1_d t0_d flag_d] trim_search",
-        "alogic_out [t4_d t3_d t2_d t1_d t0_d done_d flag_d] [t4_source t3_source t2_source t1_source t0_source done flag] to_analog",
+        "alogic_out [cal_d t4_d t3_d t2_d t1_d t0_d done_d flag_d] "
+        "[cal_source t4_source t3_source t2_source t1_source t0_source done flag] to_analog",
         *(f"rt{bit} t{bit}_source t{bit} 50" for bit in range(5)),
         "cdone done 0 10f",
         "cflag flag 0 10f",
+        ".option rshunt=1e12 noopiter",
         ".temp 27",
         ".control",
         "set num_threads=1",
-        f"tran 10p {cycles * CYCLE}n 0 {STEP}n",
-        *(f"meas tran bit{bit} find v(t{bit}) at={cycles * CYCLE - 0.2}n" for bit in range(5)),
-        f"meas tran done_v find v(done) at={cycles * CYCLE - 0.2}n",
-        f"meas tran flag_v find v(flag) at={cycles * CYCLE - 0.2}n",
+        f"tran 10p {end}n 0 {STEP}n",
+        *(f"meas tran bit{bit} find v(t{bit}) at={end - 0.2}n" for bit in range(5)),
+        f"meas tran done_v find v(done) at={end - 0.2}n",
+        f"meas tran flag_v find v(flag) at={end - 0.2}n",
+        f"meas tran cal_after find v(cal) at={end - 0.2}n",
+        f"meas tran trials find v(cal) at={(cycles - 1) * CYCLE + CLOCK_RISE + 0.5}n",
         ".endc",
     ])
-    found = simulate(setting, name, body, [f"bit{bit}" for bit in range(5)] + ["done_v", "flag_v"])
+    wanted = [f"bit{bit}" for bit in range(5)] + ["done_v", "flag_v", "trials", "cal_after"]
+    found = simulate(setting, name, body, wanted)
     if found["done_v"] < vdd / 2:
         raise BenchError("the trim search did not finish")
+    if found["trials"] < vdd / 2:
+        raise BenchError("CAL was low in the search's last trial")
+    if found["cal_after"] > vdd / 2:
+        raise BenchError("CAL was still high after the search")
     code = sum(1 << bit for bit in range(5) if found[f"bit{bit}"] > vdd / 2)
     return code, found["flag_v"] > vdd / 2
 

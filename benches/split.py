@@ -1,15 +1,21 @@
 import dataclasses
 import sys
 
-from sense_bench import (CYCLE, WL_FALL, WL_RISE, BenchError, Column, Setting, bisect, change, pulse, report,
-                         search, worst_magnitude)
+from sense_bench import CLOCK_FALL, BenchError, Column, Setting, change, pulse, report, search, worst_magnitude
 
 ROWS = 16
 # the array's estimate for one bitline: 40 um of Metal2 at 0.2 fF/um
 WIRE = "cwire_bl bl 0 8f\ncwire_blb blb 0 8f"
-# seven halvings of the wordline level left 13 to 25% of the least split between the last wrong and the first right
-# read at -20 C; nine leave 5% or less in 47 of 50 runs
-LEVEL_STEPS = 9
+# rows 0 and 1 have their row drivers; WLEN also carries the other 14 (3.5 fF each) and 20 fF of wire
+DRIVEN = (0, 1)
+WLEN_LOAD = "69f"
+# the address of a row changes while CLK is low, before the next cycle
+ADDRESS = CLOCK_FALL + 0.5
+# the search narrows the wordline level until the least split is resolved to 2.5% of itself, or stops after a
+# number of trials; nine halvings of the level left 5% or less in only 47 of 50 runs
+RESOLUTION_PCT = 2.5
+TRIALS = 12
+WEAKEST = 0.2
 
 
 @dataclasses.dataclass
@@ -18,54 +24,83 @@ class Trial:
     split_mv: float
 
 
-def cells(wordlines):
-    """16 bitcells on the column. Row 0 stores 1 and row 1 stores 0; wordlines maps a row to its source lines."""
+def cells(vdd):
+    """16 bitcells on the column. Row 0 stores 1 and row 1 stores 0. Rows 0 and 1 have row drivers fed by WLEN
+    from the control block, each on its own supply, which sets the level of its wordline; the others are held low."""
     lines = [f"xcell{row} bl blb wl{row} vdd 0 bitcell" for row in range(ROWS)]
     lines.append(WIRE)
     for row in range(ROWS):
-        lines.append(wordlines.get(row, f"vwl{row} wl{row} 0 0"))
+        if row in DRIVEN:
+            lines += [pulse(f"select{row}", f"select{row}", [(ADDRESS, 0)], vdd),
+                      f"vrow{row} row{row} 0 {vdd}",
+                      f"xrow{row} select{row} select{row} wlen wl{row} row{row} 0 row_driver"]
+        else:
+            lines.append(f"vwl{row} wl{row} 0 0")
     stored = ["1" if row % 2 == 0 else "0" for row in range(ROWS)]
-    lines += [f".ic v(xcell{row}.q)={'{vdd}' if bit == '1' else 0} v(xcell{row}.qb)={0 if bit == '1' else '{vdd}'}"
+    lines += [f".ic v(xcell{row}.q)={vdd if bit == '1' else 0} v(xcell{row}.qb)={0 if bit == '1' else vdd}"
               for row, bit in enumerate(stored)]
     return "\n".join(lines)
 
 
-def wordline_steps(first, second):
-    """A wordline pulse in each of two cycles, at the levels first and second (fractions of vdd, 0 for none)."""
-    return [(WL_RISE, first), (WL_FALL, 0), (CYCLE + WL_RISE, second), (CYCLE + WL_FALL, 0)]
-
-
 def trial(column, name, polarity, level):
     """Read the cell that stores the opposite bit with a full wordline, then the cell that stores polarity with its
-    wordline at level (a fraction of vdd), so that a weak cell gives a small split at SAE."""
+    row driver's supply at level (a fraction of vdd), so that a weak cell gives a small split at SAE."""
     vdd = column.vdd
     strong, weak = (1, 0) if polarity == 1 else (0, 1)
-    levels = {strong: (1, 0), weak: (0, level)}
-    first, second, split = column.two_reads([change(f"wl{row}", wordline_steps(*levels[row]), vdd) for row in (0, 1)])
+    first, second, split = column.two_reads([
+        f"alter @vrow{strong}[dc] = {vdd:.4f}",
+        f"alter @vrow{weak}[dc] = {level * vdd:.4f}",
+        change(f"select{strong}", [(ADDRESS, 0)], vdd, level=1),
+        change(f"select{weak}", [(ADDRESS, 1)], vdd, level=0),
+    ])
     if (first > vdd / 2) != (polarity == 0):
         raise BenchError(f"{name}: the strong read before the trial was not decided correctly")
     return Trial((second > vdd / 2) == (polarity == 1), abs(split))
 
 
-def least_split_mv(run_trial, steps=LEVEL_STEPS):
+def spread_pct(wrong, right):
+    return 100 * abs(right.split_mv - wrong.split_mv) / abs(right.split_mv)
+
+
+def least_split_mv(run_trial, trials=TRIALS, target_pct=RESOLUTION_PCT):
     """The split at SAE of the weakest wordline level that still read correctly, and the distance to the split of
-    the strongest level that read wrongly, as a percentage of the first (0 when no level read wrongly)."""
-    low, high, at_low, at_high = bisect(run_trial, 0.2, 1.0, steps)
-    if at_high is None:
+    the strongest level that read wrongly, as a percentage of the first. The weakest level, 0.2 of the supply, is
+    tried first: where it reads correctly, the column's own kick decides the read, and its split is the least with
+    a distance of 0. The levels are then halved until the distance is target_pct or less, or for a number of
+    trials in all."""
+    low, high = WEAKEST, 1.0
+    wrong = run_trial(low)
+    if wrong.one:
+        return wrong.split_mv, 0.0
+    right = None
+    for _ in range(trials - 1):
+        level = (low + high) / 2
+        result = run_trial(level)
+        if result.one:
+            high, right = level, result
+        else:
+            low, wrong = level, result
+        if right and spread_pct(wrong, right) <= target_pct:
+            break
+    if right is None:
         raise BenchError("no wordline level read correctly")
-    if at_low is None:
-        return at_high.split_mv, 0.0
-    return at_high.split_mv, 100 * abs(at_high.split_mv - at_low.split_mv) / abs(at_high.split_mv)
+    return right.split_mv, spread_pct(wrong, right)
+
+
+def resolution_of_worst(splits, resolutions):
+    """The resolution of the larger least split, which is the bench's result."""
+    if not splits or len(splits) != len(resolutions):
+        raise BenchError("a resolution needs one least split for each")
+    return max(zip(splits, resolutions))[1]
 
 
 def main():
     setting = Setting()
-    code, flagged = search(setting, "search", cells({}).replace("{vdd}", "1.2"))
+    code, flagged = search(setting, "search", cells(1.2), wlen_load=WLEN_LOAD)
     report("code", code)
     report("flagged", int(flagged))
-    idle = {row: pulse(f"wl{row}", f"wl{row}", wordline_steps(0, 0), setting.vdd) for row in (0, 1)}
     splits, resolutions = [], []
-    with Column(setting, "trials", setting.vdd, setting.temp, code, cells(idle)) as column:
+    with Column(setting, "trials", setting.vdd, setting.temp, code, cells(setting.vdd), wlen_load=WLEN_LOAD) as column:
         for polarity in (1, 0):
             split, resolution = least_split_mv(lambda level: trial(column, f"polarity {polarity}", polarity, level))
             splits.append(split)
@@ -73,7 +108,7 @@ def main():
     report("split_one_mv", splits[0])
     report("split_zero_mv", splits[1])
     report("min_split_mv", worst_magnitude(splits))
-    report("resolution_pct", max(resolutions))
+    report("resolution_pct", resolution_of_worst(splits, resolutions))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ ribias vdd ibias 1meg
 xbias ibias vbn 0 bias
 
 * read timing, cycles at 1 ns and 11 ns
-vpae pae_source 0 pulse(0 {vdd} 1n 100p 100p 2.1n 10n)
+vpae pae_source 0 pulse(0 {vdd} 1n 100p 100p 1.6n 10n)
 rpae pae_source pae 50
 vpre_n pre_n_source 0 pulse(0 {vdd} 1.15n 100p 100p 1.45n 10n)
 rpre_n pre_n_source pre_n 50

@@ -666,7 +666,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=M4 l=0.13u w=1.5u ng=4 m=1 mode
 C {lab_wire.sym} 120 55 0 0 {name=l3 lab=clock_b}
 C {lab_pin.sym} -60 500 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} -60 730 0 0 {name=l5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M5 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 670 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 615 0 0 {name=l6 lab=clock_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 560 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -831,8 +831,8 @@ T {clock input, NMOS for a fast} -40 -130 0 0 0.2 0.2 {}
 T {falling clock_b and CKI rise} -40 -110 0 0 0.2 0.2 {}
 T {22 input latches and wire, 100 fF: PMOS for CKI at 0.13 ns at ss,} 220 -130 0 0 0.2 0.2 {}
 T {NMOS small since the fall is not timed} 220 -110 0 0 0.2 0.2 {}
-T {chain head and the PRE_N and WDE gates;} -40 420 0 0 0.2 0.2 {}
-T {small, for PRE_N 0.25 ns after PAE} -40 440 0 0 0.2 0.2 {}
+T {chain head and the PRE_N and WDE gates; long PMOS,} -40 420 0 0 0.2 0.2 {}
+T {so that PRE_N rises 0.35 ns after PAE and OUT and MIR recover from the tail's first surge} -40 440 0 0 0.2 0.2 {}
 T {L = 0.85 um puts WLEN 0.1 ns} 120 360 0 0 0.2 0.2 {}
 T {after PRE_N at every corner} 120 380 0 0 0.2 0.2 {}
 T {seven stages, L = 1.15 um then 0.85 um: WL to SAE 1.08 ns at ss. In each stage a long NMOS pulls a small node down and the next inverter restores the edge, whose PMOS is wide} 440 360 0 0 0.2 0.2 {}

@@ -26,7 +26,9 @@ Ports
      - 10 uA reference current, sunk by the macro.
    * - CLK
      - input
-     - The rising edge starts a cycle. CLK must stay high until the self-timed pulse ends, about 3 ns at ss.
+     - The rising edge starts a cycle. CLK must stay high until the self-timed pulse ends, 3.7 ns at ss, 1.08 V,
+       85 C, and then low for at least 2.7 ns: the control block's delay chain takes 2.5 ns to reset at ss, and a shorter low
+       time delays PAE and PRE_N of the next cycle while its wordline and SAE keep their time.
    * - A0 to A3, WE, CAL, DIN0 to DIN15
      - input
      - Address, write enable, calibration cycle and write data. They are set up before the rising edge of CLK and
@@ -71,6 +73,12 @@ are held near VPRE and DOUT holds the last read.
      - A read in which no wordline rises. The bitlines are released equal, so DOUT gives the sign of each column's
        offset: DOUT = 1 means that the offset is below zero and the code must rise.
 
+After the clock has been stopped, the first read may give no decision for a 0 at 1.08 V and -20 C, and DOUT then
+keeps its last value: between reads no current flows in a column, so the pre-amplifier's output drifts up, and its
+fall when PAE rises pulls the latch's inputs below their threshold. One read after the clock restarts, whose
+result is thrown away, restores the column's state; in hand runs at ss and at tt, 1.08 V, -20 C, the read that
+followed it decided -40 and +40 mV correctly.
+
 The trim code is found by the successive-approximation search of rtl/trim_search.sv, which runs five calibration
 cycles with the first trial at code 16 and keeps a trial bit while its column reads 1. It samples DOUT and changes
 TRIM and CAL on the falling edge of CLK, and flags every column that ends at code 0 or 31.
@@ -79,8 +87,9 @@ Results
 -------
 
 The table of results, with the corner and the run that made each figure, is in the README. All figures are from
-schematic netlists. The sense column is drawn (8.0 um x 99 um, 797 um2) and clean in DRC and LVS, but the line
-buffer's figures are still from its schematic; the drawn column's own figures are in the README.
+schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and the bias block too (42.7 um x
+41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's figures are
+still from their schematics; the drawn column's own figures are in the README.
 
 In standby (clock stopped) the leakage bench at ff, 85 C gave 6.27 nA a bit for the whole macro, 1.61 uA in all, in
 the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the

@@ -137,6 +137,38 @@ Sense column
      - Control's delay chain and drivers made lighter (98 to 84 uA in the control bench), VBN's capacitor from
        0.6 to 2.4 pF (8 uA), and the tail from 50 to 45 uA: 394 uA at tt. PAE still falls before PRE_N: letting it
        fall with SAE, after precharge, halved the memory at ss but cost about 40 uA.
+   * - With the control block driving the offset bench, sample 5 broke the held offset row at four corners: 21.5 mV
+       at fs (at 1.08 V, 85 C the column read 1 down to the search's -24 mV), 10.5 mV at ff, 8.28 mV at tt. With the
+       same bench and PRE_N 0.1 ns earlier (before the release fix in the control block) it had given 8.96 mV at fs
+       and 6.18 mV at ff; with PRE_N 0.27 ns later (M5 0.8 um long, fs and ff only) fs still lay beyond 25 mV.
+     - Between reads the pair's common source floats high, and when PAE rises it discharges into the tail through
+       the PAE switch. During the reset OUT - MIR then swings from -31 mV (0.23 ns after PAE) to +16 mV (0.38 ns)
+       and +23 mV (0.48 ns) at fs, sample 5, 1.08 V, 85 C with no split, since the OUT-MIR short does not hold the
+       light OUT to the heavy MIR, and the latch's weakly held inputs differ from it by another 8 to 15 mV at the
+       release. The release samples a different point of that swing at each supply and temperature, and the trim,
+       found at 1.2 V and 27 C, does not cancel the difference.
+     - Open (the fifth attempt at the held offset). A tail switch below the tail's current source, so that no surge
+       reaches OUT and MIR, and a stronger OUT-MIR short come next; both change the drawn column.
+   * - The first read after the clock has been stopped gives no decision for a 0 at -40 mV at ss (all four supply
+       and temperature extremes) and at tt at 1.08 V and 1.32 V, -20 C; at -200 mV too at tt, 1.08 V, -20 C. A 1
+       decides, and continuous reads do (hand runs of the offset bench's deck from its stopped-clock operating
+       point, sample 1 at each corner, with the control block on transistors).
+     - With no column current between reads, OUT and MIR float up to VDD less 30 mV. When PAE rises they fall by
+       about 0.5 V, OUT faster than MIR (0.45 and 0.61 V at the release at ss), and the fall reaches the latch's
+       inputs through its capacitors faster than their 0.15 um x 0.5 um hold can restore them: INP and INN are at
+       0.32 and 0.43 V at SAE, below the input pair's threshold, so neither side regenerates and DOUT keeps its
+       last value.
+     - Open, after four attempts (first read at -40 and +40 mV at twelve corner conditions, then the offset bench
+       at ss on three samples): a hold of 0.15 or 0.3 um x 0.13 um still fails at ss, -20 C; 0.6 um x 0.13 um
+       decides at ss but 2.79 ns after CLK, too late for DOUT; 1 um x 0.13 um decides at all twelve, but the held
+       offset of ss sample 3 rose from 2.07 to 13.2 mV, since a strong hold stores OUT - MIR from the middle of its
+       fall (about -50 mV at the release), which changes with supply and which the trim found at 1.2 V does not
+       cancel; a hold released 0.1 ns after PRE_N by a delay decided, but at 0.2 ns and more it loses the split.
+       Restoring only the common mode of the latch's inputs, or bringing OUT and MIR near their read level before
+       the release, comes next. The benches start each column from OUT and MIR near their read level. After one
+       read from the stopped-clock state, a second read 6 ns later decided -40 and +40 mV correctly at ss and at
+       tt, 1.08 V, -20 C (sample 1, by hand), so the datasheet asks for one read, whose result is thrown away,
+       after the clock restarts.
 
 Bitcell, precharge and write
 ----------------------------
@@ -193,6 +225,25 @@ Control and decoder
    * - The pulse lasted 3.26 ns at ss.
      - Too many stages in the chain.
      - WLEN taken one stage earlier, and the wordline-to-SAE chain cut from seven stages to six.
+   * - With the control block on transistors in the offset bench, MIR lay 51.2 mV from its read level at the
+       release at fs, 1.32 V, 85 C (2 of 10 samples beyond 50 mV) and 47.6 mV at ff.
+     - Between reads the pair's common source floats high; when PAE rises it discharges into the tail through the
+       PAE switch, and the surge pulls OUT and MIR about 50 mV below their read level. MIR takes about 0.5 ns to
+       recover, and PRE_N rose 0.16 ns after PAE at that supply.
+     - The PMOS of the internal clock's inverter (M5) is 0.4 um long instead of 0.13 um, so PRE_N, WLEN, SAE and
+       WDE come 0.1 ns later (PRE_N 0.41 ns after PAE at ss instead of 0.29): 35.9 mV on the same sample by hand,
+       for about 0.1 ns of access time.
+   * - The column benches let CLK fall 3.25 ns after it rose, before the self-timed pulse had ended at ss, 1.08 V,
+       85 C (3.55 ns, and 3.66 ns after the change above).
+     - The pulse is longest at 85 C; the control bench holds CLK high for 5 ns, at the corners' own temperature.
+     - The column benches hold CLK high for 3.9 ns, and the datasheet gives the pulse at ss, 85 C.
+   * - With CLK low for 0.7 ns between two reads (tt), PAE and PRE_N of the second read came 0.66 and 0.56 ns
+       late; with 1.5 ns at ss, 0.64 and 0.44 ns late. WLEN and SAE kept their time, so the pre-amplifier's reset
+       opened after the wordline (hand runs of the offset bench's deck with the clock's low time changed).
+     - After CLK falls, the delay chain's nodes are reset through minimum PMOS, since the reset edge is not timed:
+       2.5 ns at ss and 1.5 ns at tt.
+     - The datasheet asks for CLK low for at least 2.7 ns; the column benches keep it low for 2.7 ns. At 100 MHz
+       it is low for about 7 ns.
 
 Benches and tools
 -----------------
@@ -231,6 +282,27 @@ Benches and tools
      - The ten macro pattern runs (checkerboard and inverse at five corners) took about 22 minutes each in the
        faster run and 34 to 50 minutes in the slower, and the words run at tt starts last.
      - Partly fixed: see the section on sign-off time below.
+   * - With the control block on transistors, the offset bench gave 15 to 26 mV of decision memory at ss in 8 of 8
+       samples, all of it at 1.08 V and 85 C, where a flip point after a 1 lay beyond -24 mV.
+     - DOUT was read 0.6 ns after SAE. There SAE rises 2.05 ns after CLK, and the latch, whose inputs sit at 0.68 V
+       instead of VPRE, took more than 0.5 ns to decide, so the bench read the last decision again.
+     - DOUT is read at the falling edge of CLK, as the trim search reads it, and a bench fails where SAE rises less
+       than 1 ns before.
+   * - The offset bench stopped every run at ff: the split, stepped in 0.75 ns into each cycle, arrived less than
+       0.3 ns before SAE at 1.32 V, -20 C.
+     - The control block's edges move by 0.4 ns over the corners and supplies: PRE_N rises 0.44 ns into the cycle
+       and SAE 1.12 ns at ff, 1.32 V, -20 C, against 0.67 and 2.04 ns at ss.
+     - Each column of the bench first runs one read with nothing injected, and the split is stepped in 0.05 ns after
+       the PRE_N rise that it finds.
+   * - The second flip search of a held offset, started near the first, gave a decision memory of 0.11 mV in every
+       sample at tt.
+     - Its intervals lay half an interval off the first search's, so two equal flip points differed by that half.
+     - The second search's range is centred on an end of the first one's last interval, and a test checks that a
+       column with no memory shows none.
+   * - The split bench's operating point failed at fs in 5 of 10 samples once the control block drove the column.
+     - With PAE low the tail, the trim units and the latch's coupled inputs leave column nodes floating at the
+       operating point, and gmin and source stepping both failed.
+     - The column benches set a 1 Tohm shunt on every node (ngspice's rshunt, 1 pA at 1 V).
    * - Comparisons in ngspice's control language gave wrong counts.
      - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
      - Benches use gt, lt and explicit branches.
@@ -251,11 +323,30 @@ Layout
      - OUT and MIR run the column's length past the trim on Metal4 beside VDD, VSS and PRE_N (4.2, 3.7 and 2.0 fF
        on OUT), and 3.1 fF lies between OUT and MIR themselves. A first draw had 33.7 fF on MIR, mostly the
        mirror's gate poly over its well and PRE's track beside MIR.
-     - Not fixed. The line buffer's benches still simulate the schematic; a floorplan that keeps the pair, the
-       mirror, the steering drains and the latch's capacitors within a few micrometres comes next.
+     - A second floorplan, 8.0 um x 83.0 um (668 um2 instead of 797): the mirror's drains face the pair's, each OUT
+       or MIR strip runs straight to its strip in the other row, the trim's steering switches sit in one row below
+       them with the latch's capacitors over it, and OUT and MIR drop to the switches on Metal3 under the
+       capacitors. OUT carries 9.34 fF of wiring and MIR 10.61 fF (VDD 1.30 and 2.85 fF, VSS 1.56 and 1.41 fF,
+       1.95 fF between them). The extracted column's output time constant is 0.64 to 0.86 ns over the corners
+       (0.81 ns at tt), still above 0.45 ns: without its wiring it gives 0.39 ns at tt, and each femtofarad on OUT
+       costs about 0.03 ns. The trim's switch sources carry OUT's and MIR's signal up 25 to 35 um of lanes to the
+       slices (about 2 fF of it on OUT). The line buffer's benches still simulate the schematic.
    * - Magic extracts 126 devices from the column against the schematic's 92.
      - One device a finger in the pair, the mirror and the tail (34 fingers for 10 devices) and 10 shorted dummies.
-     - Not fixed; it counts against the sign-off time once the macro simulates the drawn column.
+       A generated device of four fingers is extracted as four devices, so an interdigitated pair or mirror is
+       always one device a finger.
+     - The mirror drawn as four 2.5 um fingers a device instead of eight of 1.25 um, and two dummies fewer: 116
+       devices. Wider mirror fingers cost 0.1 dB of gain at sf and fs (18.30 dB at sf on the extracted column).
+   * - The gain bench's operating point found no solution for the extracted column at fs.
+     - With the latch's reset and the hold latch idle, the latch's coupled inputs reach VPRE only through off
+       devices and the hold latch may rest in either state; the schematic column had passed only through
+       ngspice's transient fallback.
+     - The sense column's configuration sets a 1 Tohm shunt on every node; the schematic column's figures did not
+       move in their fourth digit.
+   * - Magic wrote the bias block's rppd without its EXTBlock layer, and the kit's deck then saw no resistor.
+     - Magic's IHP technology leaves 111/0 out of the GDS.
+     - scripts/extblock.py adds EXTBlock 0.18 um around each resistor's poly after Magic has written the GDS, and
+       fails where it finds no resistor.
 
 Sign-off time
 -------------
@@ -300,7 +391,18 @@ runs on the machine, so the savings are also given as Newton iterations and devi
      - One ngspice process in pipe mode holds each search's deck, and a trial changes only the injection or
        wordline sources. A flip point found so matched the one found with a process a trial to the four digits
        printed (tt, samples 7 and 8). Time steps of 20 and 50 ps, tried to cut the 800 steps of a trial, moved flip
-       points by up to 0.5 mV and changed a search's code, so the step stays at 10 ps.
+       points by up to 0.5 mV and changed a search's code on the column of that time, so the step stayed at 10 ps.
+   * - With the control block on transistors in the column benches, an offset run at ss took about 245 s and a
+       split run about 185 s on a free core (81 and 53 s a run on average before).
+     - 108 devices of control beside the column's 92, a 9.6 ns transient a trial instead of 8 (the clock must stay
+       low 2.7 ns), and an operating point from the stopped-clock state that took 800 Newton iterations, 600 of
+       them in its first direct iteration, against 3,300 for the transient at a 10 ps step.
+     - The operating point skips its direct iteration (ngspice's noopiter: 200 iterations, the same solution); the
+       largest step is 25 ps (1,700 transient iterations instead of 3,300; the latch's input difference at SAE
+       moved by 0.05 mV of 33 mV); the second flip search of each extreme runs three trials within 1.5 mV of the
+       first instead of seven over 24 mV, and the first six over 12 mV. An offset run at ss then took 86 to 110 s
+       with ten runs on the 8 cores. Against the 10 ps step, the trim search's code moved by one step in 2 of 10
+       samples at ss and the other flip points by one interval of their search at most.
    * - The latch sequencing made once for all 16 columns saved no simulation time.
      - With 28 devices less in each latch (3,765 in the macro), the cut took 3,403 Newton iterations in 742 time
        points against 3,073 in 688, so devices times iterations stayed within 1%; which node took the extra time

@@ -133,9 +133,12 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - The offset and split benches drive PAE, PRE_N, SAE and the wordline from ideal sources with one timing at
        every corner, while the control block gives a shorter wordline-to-SAE window at ff, tt and fs.
      - serious
-     - Not built: the offset and split benches still drive PAE, PRE_N and SAE from sources, now in the control block's
-       order (PAE falls before PRE_N, SAE after it), with one timing at every corner.
-     - open
+     - The offset and split benches, and the trim search inside them, drive the control block on transistors from
+       a CLK through 50 ohm; PAE, PRE_N, SAE and WLEN come from it at each corner and supply, the search drives CAL,
+       and the split bench's wordlines come from two row drivers on WLEN. The offset bench checks in every trial
+       that the split is stepped in between the release and 0.3 ns before SAE, and both benches that SAE rises at
+       least 1 ns before DOUT is read (offset and split benches, every corner).
+     - covered
    * - R11
      - The offset bisection reads each positive trial after a 0 and each negative trial after a 1, so decision
        memory shifts or hides the offset.

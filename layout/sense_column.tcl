@@ -2,6 +2,8 @@ drc off
 locking disable
 snap internal
 
+source layout/draw.tcl
+
 set out [file normalize build/layout]
 file mkdir $out/devices $out/part
 
@@ -9,81 +11,23 @@ set width 8.0
 set railstubs {}
 set rails {}
 set cuts1 {}
+set spans {}
 set pitch 0.42
 
-# the bitlines' M4 lanes
-array set lane {BL 1.4 BLB 6.6}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.2}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.2}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
-# a cut alone: the wires through it carry its enclosure
-proc via {cut x y} {
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# pads of stacked cuts run along the lanes, long enough for the 0.144 um2 minimum area of M3 to M5
-proc stack {x y from to} {
-    for {set n $from} {$n < $to} {incr n} {
-        via via$n $x $y
-        if {$n + 1 < 5} {
-            vwire m[expr {$n + 1}] $x [expr {$y - 0.37}] [expr {$y + 0.37}]
-        } else {
-            hwire m5 $y [expr {$x - 0.37}] [expr {$x + 0.37}]
-        }
-    }
-}
-
-# device geometry, read back from the generated cell (internal units are 5 nm)
-proc shapes {def} {
-    global out
-    load $def
-    cellname filepath $def $out/devices
-    save
-    set text [read [set file [open $out/devices/$def.mag]]]
-    close $file
-    set found {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend found $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-        }
-    }
-    return $found
-}
-
-proc span {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
+# the column's M4 lanes: bitlines, switching and bias lines
+array set lane {VPRE 0.95 BL 1.4 PRE_N 3.9 VBN 4.8 BLB 6.6 PAE 7.05}
 
 # A device of nf fingers with its gate contacts on one side (up or down), its left diffusion
 # edge at x (or the middle of its gates at x = cX) and its channel's edge on that side at y.
 # Strips alternate drain and source from the left; nets names them in that order, then the
-# gate, or each finger's gate.
-proc device {name model w l nf x y side nets gate} {
+# gate, or each finger's gate. Contacts cover the given percentage of each strip.
+proc device {name model w l nf x y side nets gate {cover 100}} {
     global cell terminals centre
     set kind [expr {[string match *pmos $model] ? "p" : "n"}]
     load $cell
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$model $name w $w l $l nf $nf \
-        topc [expr {$side eq "up"}] botc [expr {$side eq "down"}] viasrc 0 viadrn 0 viagate 0
+        topc [expr {$side eq "up"}] botc [expr {$side eq "down"}] viasrc 0 viadrn 0 viagate 0 diffcov $cover
     set def [instance list celldef $name]
     set geometry [shapes $def]
     load $cell
@@ -107,7 +51,7 @@ proc device {name model w l nf x y side nets gate} {
     foreach strip $strips net $nets {
         lappend terminals($name) [list $net {*}$strip $away s]
         lassign $strip sx sy
-        vwire m1 $sx $sy [expr {$sy + $away * 0.3}] 0.3
+        vwire m1 $sx $sy [expr {$sy + $away * 0.3}] 0.26
     }
     set gates [lsort -real -index 0 [lmap r [dict get $geometry polycont] {
         lassign $r a b c d
@@ -130,7 +74,7 @@ proc track {net y devices {links {}} {kinds gs}} {
         foreach t $terminals($name) {
             lassign $t n x yc dir kind
             if {$n ne $net || ($y - $yc) * $dir <= 0 || [string first $kind $kinds] < 0} continue
-            vwire m1 $x $yc [expr {$y + $dir * 0.15}] 0.3
+            vwire m1 $x $yc [expr {$y + $dir * 0.15}] 0.26
             lappend xs $x
             # a rail's M1 joins stubs that come from both sides, so their cuts need not be apart
             set near [expr {[dict exists $rails $y] ? 0.42 : 0.3}]
@@ -157,9 +101,10 @@ proc ties {y x1 x2 taken} {
 
 # substrate tie under a VSS rail, n-well tie under any other
 proc rail {net y x1 x2} {
-    global railstubs rails
+    global railstubs rails spans
     dict lappend railstubs $y
     dict set rails $y $net
+    dict set spans $y [list $x1 $x2]
     if {$net eq "VSS"} {
         rect psd [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
         rect psc [expr {$x1 + 0.4}] [expr {$y - 0.08}] [expr {$x2 - 0.4}] [expr {$y + 0.08}]
@@ -261,18 +206,38 @@ proc pin {net layer x y} {
     dict set pins $cell $net [list $layer $x $y]
 }
 
-# a part's rail cuts, clear of the stubs' own, and its supply lanes tied to every VDD and VSS rail
-proc finish {height} {
-    global railstubs rails width cuts1
-    dict for {y xs} $railstubs { ties $y 0 $width $xs }
-    vwire m4 0.4 0 $height 0.4
-    vwire m4 [expr {$width - 0.4}] 0 $height 0.4
+# a part's rail cuts, clear of the stubs' own, and its supply lanes from y1 to y2 tied to every
+# VDD and VSS rail
+proc finish {y1 y2} {
+    global railstubs rails width cuts1 spans
+    dict for {y xs} $railstubs { ties $y {*}[dict get $spans $y] $xs }
+    vwire m4 0.4 $y1 $y2 0.4
+    vwire m4 [expr {$width - 0.4}] $y1 $y2 0.4
     dict for {y net} $rails {
         if {$net in {VSS VDD}} { stack [expr {$net eq "VSS" ? 0.4 : $width - 0.4}] $y 2 4 }
     }
     set railstubs {}
     set rails {}
     set cuts1 {}
+    set spans {}
+}
+
+# a wire through points, each leg straight across or along
+proc route {layer points {w 0.2}} {
+    for {set k 0} {$k + 3 < [llength $points]} {incr k 2} {
+        lassign [lrange $points $k [expr {$k + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
+            [expr {max($x1, $x2) + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+    }
+}
+
+# an n-well tie beside a row, brought to an M2 track at y
+proc welltie {x1 y1 x2 y2 y} {
+    set x [expr {($x1 + $x2) / 2}]
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x - 0.08}] [expr {$y1 + 0.1}] [expr {$x + 0.08}] [expr {$y2 - 0.1}]
+    vwire m1 $x [expr {$y1 + 0.05}] [expr {max($y2 - 0.05, $y + 0.15)}] 0.3
+    via via1 $x $y
 }
 
 # a schematic device's total width over its fingers, its length and its fingers; fingers drawn
@@ -328,20 +293,26 @@ proc alternate {a b n} {
 
 # A row of trim slices from the VSS end at y to the G end dir away. A slice is one strip of its
 # bit's whole width under four VBN bars of the tail's length, one device a step of its stack, then
-# necks to 0.15 um under a fifth bar, PAE, which makes its switch. The dummy strips at the ends lie
-# under one sheet of poly across the bars and their gaps, one device each, tied to VBN at both ends
-# so that sign-off drops them as shorted; tied to VSS they would count as a device. The bars'
-# contacts line up at x = gate; VBN is brought to x = bias and PAE to x = enable.
+# necks to 0.15 um under a fifth bar, PAE, which makes its switch. A unit strip stops after the
+# fourth bar, its switch being drawn elsewhere. The dummy strips at the ends lie under one sheet of
+# poly across the bars and their gaps, one device each, tied to VBN at both ends so that sign-off
+# drops them as shorted; tied to VSS they would count as a device. Strips are {net x w} from their
+# left edge, the unit's net prefixed by unit:. The bars' contacts line up at x = gate; VBN is
+# brought to x = bias and PAE to x = enable.
 set slice_length 10.69
 
-proc slices {name y dir x strips gate bias enable} {
-    global terminals slice_length pins cell
+proc slices {name y dir strips gate bias enable} {
+    global terminals slice_length
     set terminals($name) {}
-    set left $x
     set dummies {}
     set bars {}
     for {set k 0} {$k < 4} {incr k} { lappend bars [expr {0.37 + $k * 2.44}] }
-    foreach {net w} $strips {
+    set left 1e9
+    set right -1e9
+    foreach strip $strips {
+        lassign $strip net x w
+        set left [expr {min($left, $x)}]
+        set right [expr {max($right, $x + $w)}]
         set xc [expr {$x + $w / 2}]
         set half [expr {max($w, 0.3) / 2}]
         set cut [expr {max($w, 0.3) / 2 - 0.07}]
@@ -350,6 +321,13 @@ proc slices {name y dir x strips gate bias enable} {
             vwire m1 $xc [along $y $dir 0.02] [along $y $dir 10.04] 0.3
             rect poly [expr {$x - 0.18}] [along $y $dir 0.37] [expr {$x + $w + 0.18}] [along $y $dir 9.69]
             lappend dummies $xc
+            set cuts {0.07 9.83}
+        } elseif {[string match unit:* $net]} {
+            rect ndiff [expr {$xc - $half}] [along $y $dir 0] [expr {$xc + $half}] [along $y $dir 0.30]
+            rect ndiff $x [along $y $dir 0.30] [expr {$x + $w}] [along $y $dir 9.76]
+            rect ndiff [expr {$xc - $half}] [along $y $dir 9.76] [expr {$xc + $half}] [along $y $dir 10.06]
+            rect m1 [expr {$xc - $cut - 0.05}] [along $y $dir -0.45] [expr {$xc + $cut + 0.05}] [along $y $dir 0.28]
+            lappend terminals($name) [list [string range $net 5 end] $xc [along $y $dir 9.91] $dir s]
             set cuts {0.07 9.83}
         } else {
             rect ndiff [expr {$xc - $half}] [along $y $dir 0] [expr {$xc + $half}] [along $y $dir 0.30]
@@ -366,8 +344,6 @@ proc slices {name y dir x strips gate bias enable} {
             rect ndiffc [expr {$xc - $cut}] [along $y $dir $s] [expr {$xc + $cut}] [along $y $dir [expr {$s + 0.16}]]
             rect m1 [expr {$xc - $cut - 0.05}] [along $y $dir [expr {$s - 0.05}]] [expr {$xc + $cut + 0.05}] [along $y $dir [expr {$s + 0.21}]]
         }
-        set right [expr {$x + $w}]
-        set x [expr {$x + $w + 0.3}]
     }
     set x1 [expr {min($left - 0.18, $gate - 0.15)}]
     set x2 [expr {max($right + 0.18, $gate + 0.15)}]
@@ -392,10 +368,7 @@ proc slices {name y dir x strips gate bias enable} {
     rect polycont [expr {$gate - 0.08}] [expr {$yc - 0.08}] [expr {$gate + 0.08}] [expr {$yc + 0.08}]
     rect m1 [expr {$gate - 0.2}] [expr {$yc - 0.13}] [expr {$gate + 0.2}] [expr {$yc + 0.13}]
     via via1 $gate $yc
-    hwire m2 $yc [expr {min($enable, $gate) - 0.15}] [expr {max($enable, $gate) + 0.15}]
-    stack $enable $yc 2 4
-    dict set pins $cell PAE [list m4 $enable $yc]
-    dict set pins $cell VBN [list m4 $bias [lindex $centres 1]]
+    bridge $gate $enable $yc
     return [along $y $dir $slice_length]
 }
 
@@ -403,17 +376,15 @@ proc along {y dir s} {
     return [expr {$y + $dir * $s}]
 }
 
-# a slice's contact brought out past the row's end to an M3 link at x
-proc drop {name net x y} {
+# a slice's contact brought sideways to x, then past the row's end to y, up to a lane on M5
+proc lead {name net x y} {
     global terminals
     foreach t $terminals($name) {
         lassign $t n xc yc
         if {$n ne $net} continue
         hwire m1 $yc [expr {min($x, $xc) - 0.13}] [expr {max($x, $xc) + 0.13}] 0.26
         vwire m1 $x $yc [expr {$y + ($y > $yc ? 0.15 : -0.15)}] 0.3
-        via via1 $x $y
-        vwire m2 $x [expr {$y - 0.37}] [expr {$y + 0.37}]
-        via via2 $x $y
+        stack $x $y 1 5
         return
     }
     error "slice $net not in $name"
@@ -425,7 +396,7 @@ proc start {name} {
     load $name -silent
 }
 
-# precharge
+# precharge, drawn at its own origin and placed at the top
 set precharge [sizes precharge]
 
 start precharge
@@ -436,18 +407,23 @@ device equalize pmos {*}[fingers $precharge M3] [lindex [dict get $precharge M3]
 set devices {precharge equalize}
 rect nwell 0.2 0.2 7.8 [expr {$row + $precharge_w + 2.4}]
 
-track PRE_N 0.6 $devices 2.26
-pin PRE_N m4 2.26 0.6
+track PRE_N 0.6 $devices $lane(PRE_N)
+pin PRE_N m4 $lane(PRE_N) 0.6
 track BL [set y [expr {$row + $precharge_w + 0.5}]] $devices $lane(BL)
 pin BL m4 $lane(BL) $y
 track BLB [set y [expr {$y + $pitch}]] $devices $lane(BLB)
 pin BLB m4 $lane(BLB) $y
-track VPRE [set y [expr {$y + $pitch}]] $devices 0.95
-pin VPRE m4 0.95 $y
+track VPRE [set y [expr {$y + $pitch}]] $devices $lane(VPRE)
+pin VPRE m4 $lane(VPRE) $y
 set precharge_height [expr {$row + $precharge_w + 2.4}]
 rail VDD [expr {$precharge_height - 0.4}] 0 $width
-finish $precharge_height
+finish 0 $precharge_height
 pin VDD m4 7.6 [expr {$precharge_height - 0.4}]
+
+# The other parts are drawn where they sit in the column. From the bottom: the latch, the trim's
+# inverters and switches, the pre-amplifier's mirror, pair, reset switches and tail, the trim's
+# slices, the precharge. OUT and MIR stay between the switches and the pair, with the latch's
+# capacitors over the switches.
 
 # sense_latch
 set latch [sizes sense_latch]
@@ -484,7 +460,7 @@ place core lower cross.p pmos {*}[fingers $latch M6 M7] 2 {A VDD B} {B A}
 place core lower reset.p pmos {*}[fingers $latch M8 M9] 2 {A VDD B} SAE
 place core lower inner.p pmos {*}[fingers $latch M10 M11] 2 {X VDD Y} SAE
 place core upper cross.a nmos {*}[fingers $latch M4] 1 {A X} B
-place core upper pair nmos {*}[fingers $latch M1 M2] 2 {X FOOT Y} {INP INN}
+place core upper input nmos {*}[fingers $latch M1 M2] 2 {X FOOT Y} {INP INN}
 place core upper cross.b nmos {*}[fingers $latch M5] 1 {Y B} A
 place core upper foot nmos {*}[fingers $latch M3] 1 {FOOT VSS} SAE
 wire core VDD {} rail0
@@ -496,52 +472,33 @@ wire core VPRE 0.95 low,1
 wire core B 5.20 low,1 gate,2 up,4
 wire core Y 6.88 low,1 up,3
 wire core INN 5.62 low,2 gate,6
-wire core PRE_N 2.26 gate,0
+wire core PRE_N $lane(PRE_N) gate,0
 wire core SAE 4.78 gate,1
 wire core FOOT {} up,2
 link 4.36 [dict get $bands hold gate,0] [dict get $bands core up,0]
 link 5.20 [dict get $bands hold gate,1] [dict get $bands core up,4]
-finish $y
-
-# coupling capacitors past the core, their top plates brought down beside them on TopMetal1
-set capacitors {C1 {2.2 1.84 INP} C2 {6.0 5.62 INN}}
-set plate [expr {$y + 2.6}]
-dict for {name place} $capacitors {
-    lassign $place cx x net
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w 2 l 2
-    set def [instance list celldef $name]
-    load sense_latch
-    select cell $name
-    delete
-    select cell [getcell $def child 0 0 parent $cx $plate]
-    identify $name
-    set island [expr {$plate - 2.12}]
-    rect m5 [expr {$x - 0.31}] [expr {$island - 0.31}] [expr {$x + 0.31}] [expr {$island + 0.31}]
-    rect via5 [expr {$x - 0.31}] [expr {$island - 0.31}] [expr {$x + 0.31}] [expr {$island + 0.31}]
-    rect m6 [expr {min($cx - 0.82, $x - 0.63)}] [expr {$island - 0.63}] [expr {max($cx + 0.82, $x + 0.63)}] $plate
-    stack $x $island 3 4
-    via via4 $x $island
-    link $x [dict get $bands core gate,[expr {$net eq "INP" ? 5 : 6}]] $island
-}
-set latch_height [expr {$plate + 1.6}]
+set latch_height $y
+finish 0 $latch_height
 select clear
 pin SAE m4 4.78 [dict get $bands core gate,1]
-pin PRE_N m4 2.26 [dict get $bands core gate,0]
-pin VPRE m4 0.95 [dict get $bands core low,1]
+pin PRE_N m4 $lane(PRE_N) [dict get $bands core gate,0]
+pin VPRE m4 $lane(VPRE) [dict get $bands core low,1]
 pin DOUT m4 6.46 [dict get $bands hold low,0]
-foreach {net x} {OUT 3.52 MIR 6.04} {
-    vwire m4 $x [expr {$plate - 0.37}] [expr {$plate + 0.37}]
-    via via4 $x $plate
-    hwire m5 $plate [expr {$x - 0.37}] [expr {$x + 0.37}]
-    dict set pins sense_latch $net [list m4 $x $plate]
-}
-vwire m4 0.4 $y $latch_height 0.4
-vwire m4 [expr {$width - 0.4}] $y $latch_height 0.4
 pin VSS m4 0.4 0
 pin VDD m4 7.6 [dict get $bands hold rail1]
 
-# trim_dac
+# the inputs INP and INN leave the core on M3 and turn onto M4 lanes just above it, clear of the
+# trim's gate pins, towards the capacitors' top plates
+set turn [expr {$latch_height + 0.5}]
+array set input {INP {1.84 gate,5 2.05} INN {5.62 gate,6 7.05}}
+foreach net {INP INN} {
+    lassign $input($net) x slot up
+    link $x [dict get $bands core $slot] $turn
+    via via3 $x $turn
+    route m4 [list [expr {$x - 0.05}] $turn $up $turn]
+}
+
+# trim_dac: the inverters under the switches
 set trim [sizes trim_dac]
 proc slice {bit} {
     global trim
@@ -550,175 +507,265 @@ proc slice {bit} {
 
 start trim_dac
 
-# slices of bits 4, 1 and 5 from the bottom rail, their switches in the top of each strip
-rail VSS 0 0 $width
-set end [slices lower 0.45 1 0.5 [list dummy 0.3 G4 [slice 4] G1 [slice 1] MIR [slice 5] dummy 0.3] 7.0 7.0 4.78]
-set point [expr {$end + 0.3}]
-foreach {net x} {G4 2.7 G1 4.8 MIR 5.4} { drop lower $net $x $point }
-
-# the inverters of bits 4 and 1, and their steering with OUT's strips either side of MIR's
-set y [band steer.a [expr {$end + 1.1}] n p 3 4 1 0.15 0.3]
-place steer.a lower inverter.4n nmos {*}[fingers $trim MJ4] 1 {T4_N VSS} T4
-place steer.a lower inverter.1n nmos {*}[fingers $trim MJ1] 1 {T1_N VSS} T1
-place steer.a lower chain.a nmos {*}[fingers $trim MS4 MR4 MS1 MR1] 4 {OUT G4 MIR G1 OUT} {T4 T4_N T1_N T1}
-twin steer.a upper inverter.4p pmos {*}[fingers $trim MI4] 1 {T4_N VDD} T4 inverter.4n
-twin steer.a upper inverter.1p pmos {*}[fingers $trim MI1] 1 {T1_N VDD} T1 inverter.1n
-wire steer.a VSS {} rail0
-wire steer.a VDD {} rail1
-wire steer.a MIR {6.04 5.4} low,0
-wire steer.a G4 2.7 low,0
-wire steer.a G1 4.8 low,1
-wire steer.a OUT 3.52 low,2
-wire steer.a T4_N 0.98 low,2 gate,1 up,0
-wire steer.a T1_N 2.15 low,2 gate,2 up,0
-wire steer.a T4 1.6 gate,0
-wire steer.a T1 2.9 gate,3
-foreach {x slot} {2.7 low,0 4.8 low,1 5.4 low,0} { link $x $point [dict get $bands steer.a $slot] }
-pin OUT m4 3.52 [dict get $bands steer.a low,2]
-pin MIR m4 6.04 [dict get $bands steer.a low,0]
-pin T4 m4 1.6 [dict get $bands steer.a gate,0]
-pin T1 m4 2.9 [dict get $bands steer.a gate,3]
-set out_low [dict get $bands steer.a low,2]
-set mir_low [dict get $bands steer.a low,0]
-
-# the inverters of bits 0, 2 and 3, and their steering
-set y [band steer.b $y p n 1 6 5 0.3 0.15]
-foreach b {0 2 3} {
-    place steer.b lower inverter.${b}p pmos {*}[fingers $trim MI$b] 1 [list T${b}_N VDD] T$b
-    twin steer.b upper inverter.${b}n nmos {*}[fingers $trim MJ$b] 1 [list T${b}_N VSS] T$b inverter.${b}p
+# The switches are one row of fingers OUT G MIR G OUT ... with a bit's two switches either side
+# of its G strip, and the switch of the unit slice to MIR at the end. Each bit's inverter sits
+# under its switch gates: its input gate under the switch to OUT, its output strip under the
+# switch to MIR, so that each gate net rises on M3 at the gate it drives.
+set first 0.625
+proc chain {k} {
+    global first
+    return [expr {$first + 0.285 + 0.57 * $k}]
 }
-dict set bands steer.b upper,x [dict get $bands steer.b lower,x]
-place steer.b upper chain.b nmos {*}[fingers $trim MS0 MR0 MS2 MR2 MS3 MR3] 6 {OUT G0 MIR G2 OUT G3 MIR} {T0 T0_N T2_N T2 T3 T3_N}
-wire steer.b VDD {} rail0
-wire steer.b VSS {} rail1
-wire steer.b T0_N 0.98 low,0 gate,1 up,1
-wire steer.b T2_N 2.15 low,0 gate,2 up,1
-wire steer.b T3_N 3.1 low,0 gate,5 up,1
-wire steer.b T0 1.6 gate,0
-wire steer.b T2 4.15 gate,3
-wire steer.b T3 5.41 gate,4
-wire steer.b OUT 3.52 up,0
-wire steer.b MIR 6.04 up,2
-wire steer.b G2 4.5 up,3
-wire steer.b G0 3.7 up,4
-wire steer.b G3 6.0 up,4
-pin T0 m4 1.6 [dict get $bands steer.b gate,0]
-pin T2 m4 4.15 [dict get $bands steer.b gate,3]
-pin T3 m4 5.41 [dict get $bands steer.b gate,4]
-pin OUT m4 3.52 [dict get $bands steer.b up,0]
-pin MIR m4 6.04 [dict get $bands steer.b up,2]
-vwire m4 3.52 $out_low [dict get $bands steer.b up,0]
-vwire m4 6.04 $mir_low [dict get $bands steer.b up,2]
+set bottom [expr {$latch_height + 1.0}]
+set y [band steer $bottom n p 2 2 2 0.15 0.3]
+device inverter.2n nmos {*}[fingers $trim MJ2] 1 [expr {$first - 0.15}] [dict get $bands steer lower] up {VSS T2_N} T2
+device inverter.41n nmos {*}[fingers $trim MJ4 MJ1] 2 [expr {$first + 1.56}] [dict get $bands steer lower] up {T4_N VSS T1_N} {T4 T1}
+device inverter.03n nmos {*}[fingers $trim MJ0 MJ3] 2 [expr {$first + 3.84}] [dict get $bands steer lower] up {T0_N VSS T3_N} {T0 T3}
+dict set bands steer lower,devices {inverter.2n inverter.41n inverter.03n}
+twin steer upper inverter.2p pmos {*}[fingers $trim MI2] 1 {VDD T2_N} T2 inverter.2n
+twin steer upper inverter.41p pmos {*}[fingers $trim MI4 MI1] 2 {T4_N VDD T1_N} {T4 T1} inverter.41n
+twin steer upper inverter.03p pmos {*}[fingers $trim MI0 MI3] 2 {T0_N VDD T3_N} {T0 T3} inverter.03n
+wire steer VSS {} rail0
+wire steer VDD {} rail1
+foreach {net k slot} {T2 0 gate,0 T4 3 gate,0 T1 4 gate,1 T0 7 gate,0 T3 8 gate,1} {
+    wire steer $net [chain $k] $slot
+}
+foreach {net k slot} {T2_N 1 0 T4_N 2 1 T1_N 5 0 T0_N 6 1 T3_N 9 0} {
+    wire steer $net [chain $k] low,$slot up,$slot
+}
 
-# slices of bits 0, 2 and 3 hanging from the top rail, right-aligned over their steering
-set point [expr {$y + 0.8}]
-set top [expr {$point + 0.3 + $slice_length}]
-set pae [dict get $pins trim_dac PAE]
-set vbn [dict get $pins trim_dac VBN]
-slices upper $top -1 3.0 [list dummy 0.3 G0 [slice 0] G2 [slice 2] G3 [slice 3] dummy 0.3] 0.7 7.0 4.78
-foreach {net x slot} {G0 3.7 up,4 G2 4.5 up,3 G3 6.0 up,4} {
-    drop upper $net $x $point
-    link $x $point [dict get $bands steer.b $slot]
+# the switches, gates down to their stacks at join
+set edge [expr {$y + 1.3}]
+set join [expr {$y + 0.76}]
+device switches nmos {*}[fingers $trim MS2 MR2 MS4 MR4 MS1 MR1 MS0 MR0 MS3 MR3 MR5] 11 [expr {$first - 0.15}] $edge down \
+    {OUT G2 MIR G4 OUT G1 MIR G0 OUT G3 MIR U5} {T2 T2_N T4_N T4 T1 T1_N T0_N T0 T3 T3_N PAE}
+foreach t [lsearch -all -inline -index 4 $terminals(switches) g] {
+    lassign $t net x yc
+    vwire m1 $x $yc [expr {$join - 0.15}] 0.3
+    stack $x $join 1 [expr {$net eq "PAE" ? 4 : 3}]
 }
-set trim_height [expr {$top + 0.45}]
-rail VSS $trim_height 0 $width
-foreach {x from to} [list 4.78 $pae [dict get $pins trim_dac PAE] 7.0 $vbn [dict get $pins trim_dac VBN]] {
-    via via4 $x [lindex $from 2]
-    via via4 $x [lindex $to 2]
-    vwire m5 $x [expr {[lindex $from 2] - 0.37}] [expr {[lindex $to 2] + 0.37}]
+foreach {net k slot} {T2 0 gate,0 T2_N 1 up,0 T4_N 2 up,1 T4 3 gate,0 T1 4 gate,1 T1_N 5 up,0 T0_N 6 up,1 T0 7 gate,0 T3 8 gate,1 T3_N 9 up,0} {
+    link [chain $k] [dict get $bands steer $slot] $join
 }
-finish $trim_height
-pin VSS m4 0.4 0
-pin VDD m4 7.6 [dict get $bands steer.a rail1]
+foreach {net k} {T2 0 T4 3 T1 4 T0 7 T3 8} {
+    pin $net m4 [chain $k] [dict get $bands steer [expr {$k in {4 8} ? "gate,1" : "gate,0"}]]
+}
+
+# Above the switches: each G strip on M2 to its lane to the slices, at two heights so that
+# neighbours' pads keep apart, then OUT and MIR, which the pre-amplifier shares. The mirror's
+# gates come down onto MIR.
+set strip [lindex [lsearch -inline -index 0 $terminals(switches) OUT] 2]
+set level0 [expr {$strip + 0.55}]
+set level1 [expr {$level0 + $pitch}]
+set out_d [expr {$level1 + 0.55}]
+set mir_d [expr {$out_d + 0.84}]
+array set g_lane {G2 1.85 G4 2.65 G1 3.45 G0 4.35 G3 5.25 U5 6.15}
+foreach t [lsearch -all -inline -index 4 $terminals(switches) s] {
+    lassign $t net x yc
+    if {$net eq "OUT" || $net eq "MIR"} continue
+    set lx $g_lane($net)
+    set yl [expr {[lsearch {G2 G1 G3} $net] >= 0 ? $level0 : $level1}]
+    vwire m1 $x $yc [expr {$yl + 0.15}] 0.3
+    via via1 $x $yl
+    bridge $x $lx $yl
+}
+track OUT $out_d switches {} s
+track MIR $mir_d switches {} s
+set mir_cuts [dict get $cuts1 $mir_d]
+set steer_top [expr {$edge + 0.3}]
+finish $bottom $steer_top
 
 # preamp
 set preamp [sizes preamp]
 
 start preamp
 
-# tail in two rows beside its switch, the short of OUT and MIR and the PRE inverter; the switch's
-# PAE stubs from below keep the PRE and PRE_N stubs from above clear by the VBN track between
-lassign [fingers $preamp M5] tail_w tail_l
-set half [expr {[lindex [dict get $preamp M5] 2] / 2}]
-set y [band tail 0 n n 2 4 3 [expr {max($tail_w, [lindex [fingers $preamp M6] 0])}] $tail_w]
-dict set bands tail lower,x 0.35
-dict set bands tail upper,x 0.35
-place tail lower tail.0 nmos $tail_w $tail_l $half [alternate VSS FOOT $half] VBN
-place tail lower switch nmos {*}[fingers $preamp M6] [lindex [dict get $preamp M6] 2] {FOOT TAIL FOOT} PAE
-place tail upper tail.1 nmos $tail_w $tail_l $half [alternate VSS FOOT $half] VBN 0.25
-place tail upper short.n nmos {*}[fingers $preamp M7] 1 {OUT MIR} PRE 0.25
-place tail upper inverter.n nmos {*}[fingers $preamp M10] 1 {PRE VSS} PRE_N
-wire tail VSS {} rail0 rail1
-wire tail FOOT 2.9 low,0 up,0
-wire tail TAIL 5.4 low,1
-wire tail PAE 4.78 gate,0
-wire tail VBN 7.0 gate,1
-wire tail PRE 4.78 gate,2 up,1
-wire tail PRE_N 2.26 gate,3
-wire tail MIR 6.04 up,0
-wire tail OUT 3.52 up,2
-
-# pair AABBBBAA between dummies, under the mirror's first row CCDDDDCC; OUT and MIR keep a track
-# apart in every channel, and the empty gate track keeps the pair's stubs off the mirror's
-lassign [fingers $preamp M1 M2] pair_w pair_l
-set half [expr {[lindex [dict get $preamp M1] 2] / 2}]
-set strips [concat TAIL [alternate TAIL MIR $half] [lrange [alternate TAIL OUT [expr {2 * $half}]] 1 end] \
-    [lrange [alternate TAIL MIR $half] 1 end] TAIL]
-set gates [concat TAIL [lrepeat $half BL] [lrepeat [expr {2 * $half}] BLB] [lrepeat $half BL] TAIL]
-lassign [fingers $preamp M3 M4] mirror_w mirror_l
-set y [band pair $y n p 3 4 3 $pair_w $mirror_w VSS VDD]
-place pair lower pair nmos $pair_w $pair_l [llength $gates] $strips $gates
-set quarter [expr {[lindex [dict get $preamp M3] 2] / 4}]
-set first [concat VDD [alternate VDD MIR $quarter] [lrange [alternate VDD OUT [expr {2 * $quarter}]] 1 end] \
-    [lrange [alternate VDD MIR $quarter] 1 end] VDD]
-set second [concat VDD [alternate VDD OUT $quarter] [lrange [alternate VDD MIR [expr {2 * $quarter}]] 1 end] \
+# Mirror DDCCCCDD between dummies, its gates down onto MIR, its drains up into the channel where
+# they meet the pair's BBAAAABB above: each drain strip of one row faces the same net's strip of
+# the other, so OUT and MIR run straight between them. OUT and MIR are joined across on M2, a
+# track apart from each other and from VDD and TAIL, and drop to the switches at the column's
+# sides, under the capacitors. Contacts cover half of each strip, which halves the first metal
+# beside the drains.
+set left 0.575
+# Each mirror device is drawn in four fingers of 2.5 um rather than the schematic's eight of
+# 1.25 um, since Magic extracts a device a finger; the wider fingers cost about 0.1 dB of gain at
+# sf and fs.
+lassign [fingers $preamp M3 M4] - mirror_l
+set mirror_w [expr {[lindex [dict get $preamp M3] 0] / 4.0}]
+set quarter 2
+set drains [concat VDD [alternate VDD OUT $quarter] [lrange [alternate VDD MIR [expr {2 * $quarter}]] 1 end] \
     [lrange [alternate VDD OUT $quarter] 1 end] VDD]
 set gates [concat VDD [lrepeat [expr {4 * $quarter}] MIR] VDD]
-place pair upper mirror.0 pmos $mirror_w $mirror_l [llength $gates] $first $gates
-tie pair
-tie mirror.0
-wire pair OUT 3.52 low,0 up,2
-wire pair TAIL 5.4 low,1
-wire pair MIR 6.04 low,2 gate,3 up,0
-wire pair BL 1.4 gate,0
-wire pair BLB 6.6 gate,1
-wire pair VDD {} rail1
+set mirror_edge [expr {$mir_d + 0.6}]
+device mirror pmos $mirror_w $mirror_l [llength $gates] $left $mirror_edge down $drains $gates 50
+tie mirror
+# the switches' MIR cuts serve the mirror's gate stubs that they overlap
+dict set cuts1 $mir_d $mir_cuts
+track MIR $mir_d mirror 6.6 g
 
-# mirror's second row DDCCCCDD, under the PMOS of the short and of the inverter
-set y [band mirror $y p p 3 3 3 $mirror_w [lindex [fingers $preamp M8] 0] VDD VDD]
-place mirror lower mirror.1 pmos $mirror_w $mirror_l [llength $gates] $second $gates
-# the PMOS between the OUT and MIR links, the inverter's drain at the PRE link
-dict set bands mirror upper,x 4.0
-place mirror upper inverter.p pmos {*}[fingers $preamp M9] 1 {PRE VDD} PRE_N
-place mirror upper short.p pmos {*}[fingers $preamp M8] 1 {OUT MIR} PRE_N
-tie mirror.1
-wire mirror VDD {} rail0 rail1
-wire mirror OUT 3.52 low,0 up,0
-wire mirror MIR 6.04 low,2 gate,0 up,2
-wire mirror PRE_N 2.26 gate,2
-wire mirror PRE 4.78 up,1
-set preamp_height $y
-foreach {net x from to} {
-    TAIL 5.4 {tail low,1} {pair low,1}
-    OUT 3.52 {tail up,2} {mirror up,0}
-    MIR 6.04 {tail up,0} {mirror up,2}
-    PRE 4.78 {tail up,1} {mirror up,1}
-    PRE_N 2.26 {tail gate,3} {mirror gate,2}
-} {
-    link $x [dict get $bands {*}$from] [dict get $bands {*}$to]
+set top [expr {$mirror_edge + $mirror_w}]
+set vdd_c [expr {$top + 0.45}]
+set mir_c [expr {$vdd_c + 0.84}]
+set out_c [expr {$mir_c + 0.84}]
+set tail_c [expr {$out_c + 0.84}]
+lassign [fingers $preamp M1 M2] pair_w pair_l
+set half [expr {[lindex [dict get $preamp M1] 2] / 2}]
+set strips [concat TAIL [alternate TAIL OUT $half] [lrange [alternate TAIL MIR [expr {2 * $half}]] 1 end] \
+    [lrange [alternate TAIL OUT $half] 1 end] TAIL]
+set gates [concat TAIL [lrepeat $half BLB] [lrepeat [expr {2 * $half}] BL] [lrepeat $half BLB] TAIL]
+set pair_edge [expr {$tail_c + 0.45 + $pair_w}]
+device pair nmos $pair_w $pair_l [llength $gates] $left $pair_edge up $strips $gates 50
+tie pair
+
+# the mirror's n-well, tied at its right end
+rect nwell 0 [expr {$mirror_edge - 0.31}] $width [expr {$top + 0.31}]
+welltie 7.4 [expr {$mirror_edge + 0.2}] 7.75 [expr {$top - 0.2}] $vdd_c
+track VDD $vdd_c mirror 7.6 s
+stack 7.6 $vdd_c 2 4
+track MIR $mir_c {mirror pair} {6.6 4.7} s
+track OUT $out_c {mirror pair} {1.4 3.3} s
+track TAIL $tail_c pair 7.05 s
+link 1.4 $out_d $out_c
+link 6.6 $mir_d $mir_c
+stack 1.4 $out_d 2 5
+stack 6.6 $mir_d 2 5
+
+# the pair's gates, then the gate of the PMOS reset switch a track clear of BLB
+set bl_g [expr {$pair_edge + 0.67}]
+set blb_g [expr {$bl_g + $pitch}]
+set pre_n_g [expr {$blb_g + 0.84}]
+track BL $bl_g pair $lane(BL) g
+track BLB $blb_g pair $lane(BLB) g
+stack $lane(BL) $bl_g 2 4
+stack $lane(BLB) $blb_g 2 4
+
+# Reset switches between OUT and MIR and the PRE inverter, each PMOS under its NMOS, their strips
+# facing as in the pair and mirror; OUT and MIR come up to them from the channel between pair and
+# mirror.
+set x 3.565
+set reset_edge [expr {$pre_n_g + 0.55}]
+set n_edge [expr {$reset_edge + 1.45 + [lindex [fingers $preamp M7] 0]}]
+device reset.p pmos {*}[fingers $preamp M8] 1 $x $reset_edge down {OUT MIR} PRE_N
+device inverter.p pmos {*}[fingers $preamp M9] 1 5.2 $reset_edge down {PRE VDD} PRE_N
+device reset.n nmos {*}[fingers $preamp M7] 1 $x $n_edge up {OUT MIR} PRE
+device inverter.n nmos {*}[fingers $preamp M10] 1 c$centre(inverter.p) $n_edge up {PRE VSS} PRE_N
+rect nwell 2.9 [expr {$reset_edge - 0.31}] $width [expr {$reset_edge + 0.7 + 0.31}]
+set tie_y [expr {$reset_edge + 0.35}]
+welltie 6.95 $reset_edge 7.35 [expr {$reset_edge + 0.7}] $tie_y
+lassign [lsearch -inline -index 0 $terminals(inverter.p) VDD] - vdd_x vdd_y
+vwire m1 $vdd_x $vdd_y [expr {$tie_y + 0.15}] 0.3
+via via1 $vdd_x $tie_y
+hwire m2 $tie_y [expr {$vdd_x - 0.15}] 7.75
+stack 7.6 $tie_y 2 4
+track PRE_N $pre_n_g {reset.p inverter.p} $lane(PRE_N) g
+stack $lane(PRE_N) $pre_n_g 2 4
+# OUT and MIR land a track apart, their strips being too close for end-to-end pads
+set meet [expr {$reset_edge + 1.0}]
+track OUT $meet {reset.p reset.n} 3.3 s
+track MIR [expr {$meet + $pitch}] {reset.p reset.n} 4.7 s
+link 3.3 $out_c $meet
+link 4.7 $mir_c [expr {$meet + $pitch}]
+
+# PRE straight between the inverter's drains, then up to the NMOS switch's gate; the inverter's
+# source up to the tail's rail
+set pre_g [expr {$n_edge + 0.67}]
+set pre_n_g2 [expr {$pre_g + $pitch}]
+lassign [lsearch -inline -index 0 $terminals(inverter.p) PRE] - pre_x pre_low
+lassign [lsearch -inline -index 0 $terminals(inverter.n) PRE] - - pre_high
+lassign [lsearch -inline -index 0 $terminals(inverter.n) VSS] - vss_x
+set drop [expr {$n_edge - 0.3}]
+vwire m1 $pre_x $pre_low $pre_high 0.3
+foreach x [list $pre_x $vss_x] {
+    vwire m1 $x $pre_high [expr {$drop - 0.15}] 0.3
+    stack $x $drop 1 3
 }
-finish $y
-pin VBN m4 7.0 [dict get $bands tail gate,1]
-pin PAE m4 4.78 [dict get $bands tail gate,0]
-pin PRE_N m4 2.26 [dict get $bands tail gate,3]
-pin OUT m4 3.52 [dict get $bands tail up,2]
-pin MIR m4 6.04 [dict get $bands tail up,0]
-pin BL m4 1.4 [dict get $bands pair gate,0]
-pin BLB m4 6.6 [dict get $bands pair gate,1]
-vwire m4 1.4 [dict get $bands pair gate,0] $y
-vwire m4 6.6 [dict get $bands pair gate,1] $y
-pin VSS m4 0.4 0
-pin VDD m4 7.6 [dict get $bands mirror rail1]
+track PRE $pre_g reset.n $pre_x g
+link $pre_x $drop $pre_g
+track PRE_N $pre_n_g2 inverter.n $lane(PRE_N) g
+stack $lane(PRE_N) $pre_n_g2 2 4
+
+# the tail in two rows of the schematic's fingers, its switch beside the lower at TAIL's end
+lassign [fingers $preamp M5] tail_w tail_l
+set y [band tail [expr {$pre_n_g2 + 0.6}] n n 2 1 1 $tail_w $tail_w VSS VSS]
+dict set bands tail lower,x 0.3
+place tail lower tail.0 nmos $tail_w $tail_l 2 {VSS FOOT VSS} VBN
+place tail lower switch nmos {*}[fingers $preamp M6] [lindex [dict get $preamp M6] 2] {FOOT TAIL FOOT} PAE
+twin tail upper tail.1 nmos $tail_w $tail_l 2 {VSS FOOT VSS} VBN tail.0
+link $vss_x $drop [dict get $bands tail rail0]
+via via2 $vss_x [dict get $bands tail rail0]
+wire tail VSS {} rail0 rail1
+set foot_x [lindex [lsearch -inline -index 0 $terminals(tail.0) FOOT] 1]
+wire tail FOOT $foot_x low,1 up,0
+wire tail TAIL 7.05 low,0
+wire tail VBN $lane(VBN) gate,0
+wire tail PAE $lane(PAE) gate,0
+link 7.05 $tail_c [dict get $bands tail low,0]
+pin VBN m4 $lane(VBN) [dict get $bands tail gate,0]
+pin PAE m4 $lane(PAE) [dict get $bands tail gate,0]
+set preamp_top $y
+finish $mir_d $preamp_top
+pin VSS m4 0.4 [dict get $bands tail rail0]
+pin VDD m4 7.6 $vdd_c
+
+# trim_dac: the slices above the tail, their G ends towards it. Each G node follows OUT or MIR
+# through its closed switch, so its lane down to the switches runs on M5, spread and clear of the
+# bitlines and PRE_N on M4, and turns to M4 only over the mirror, above the capacitors.
+start trim_dac
+set row_a [expr {$preamp_top + 12.4}]
+set row_b [expr {$row_a + 12.4}]
+rail VSS $row_a 0 $width
+rail VSS $row_b 0 $width
+set end_a [slices lower [expr {$row_a - 0.45}] -1 [list {dummy 0.3 0.3} [list G4 0.9 [slice 4]] [list G3 4.4 [slice 3]] \
+    {dummy 6.3 0.3}] 7.0 $lane(VBN) $lane(PAE)]
+set end_b [slices upper [expr {$row_b - 0.45}] -1 [list {dummy 0.95 0.3} [list G2 1.55 [slice 2]] [list G1 3.0 [slice 1]] \
+    [list G0 4.25 [slice 0]] [list unit:U5 6.05 [slice 5]] {dummy 6.55 0.3}] 0.5 $lane(VBN) $lane(PAE)]
+# The lanes stand about 1.3 um apart, since a G node on OUT's side beside one on MIR's couples OUT
+# to MIR. Over the mirror each steps across to its place among the switches' stacks, G4 and U5 a
+# little higher, clear of their neighbours' steps. Each step's end runs past its cut, which the
+# rules treat as a line end.
+set descent [expr {$mir_d + 1.8}]
+foreach {row net contact high step level} {lower G4 2.4 1.95 0.6 1 lower G3 5.3 5.7 0 0 upper G2 1.85 0.7 0 0
+        upper G1 3.3 3.2 0 0 upper G0 4.35 4.55 0 1 upper U5 6.15 7.3 0.6 1} {
+    set from [expr {($row eq "lower" ? $end_a : $end_b) - 0.45}]
+    set x $g_lane($net)
+    set y [expr {$descent + $step}]
+    set past [expr {$step ? $x : $x + ($x > $high ? 0.15 : -0.15)}]
+    lead $row $net $contact $from
+    route m5 [list $contact $from $high $from $high $y $past $y]
+    if {$step} { route m5 [list $x $y $x [expr {$descent - 0.15}]] }
+    via via4 $x $descent
+    route m4 [list $x [expr {$descent + 0.15}] $x [expr {$level ? $level1 : $level0}]]
+}
+set pae_top [expr {$row_b - 0.45 - 10.255}]
+set vbn_top [expr {$row_b - 0.45 - 3.81}]
+dict set pins trim_dac PAE [list m4 $lane(PAE) $pae_top]
+dict set pins trim_dac VBN [list m4 $lane(VBN) $vbn_top]
+finish $preamp_top $row_b
+
+# the latch's coupling capacitors over the switches, each bottom plate on its stack from OUT or
+# MIR, each top plate brought down on TopMetal1 to the input's lane
+start sense_latch
+set plate [expr {($out_d + $mir_d) / 2}]
+set island [expr {$edge - 0.7}]
+set capacitors {C1 {2.0 INP} C2 {6.0 INN}}
+dict for {name place} $capacitors {
+    lassign $place cx net
+    set x [lindex $input($net) 2]
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 2 l 2
+    set def [instance list celldef $name]
+    load sense_latch
+    select cell $name
+    delete
+    select cell [getcell $def child 0 0 parent $cx $plate]
+    identify $name
+    rect m5 [expr {$x - 0.31}] [expr {$island - 0.31}] [expr {$x + 0.31}] [expr {$island + 0.31}]
+    rect via5 [expr {$x - 0.31}] [expr {$island - 0.31}] [expr {$x + 0.31}] [expr {$island + 0.31}]
+    rect m6 [expr {min($cx - 0.82, $x - 0.63)}] [expr {$island - 0.63}] [expr {max($cx + 0.82, $x + 0.63)}] $plate
+    via via4 $x $island
+    vwire m4 $x [expr {$turn - 0.1}] [expr {$island + 0.37}]
+}
+select clear
 
 # a part alone, labelled, to check it by itself
 if {[info exists env(PART)]} {
@@ -732,14 +779,14 @@ if {[info exists env(PART)]} {
     quit -noprompt
 }
 
-# sense_column: the parts stacked from the latch at DOUT's end to the precharge at the bitlines'
+# sense_column: the parts in place, the precharge moved up to the top
 proc at_part {part net} {
     global pins base
     lassign [dict get $pins $part $net] layer x y
     return [list $x [expr {$y + $base($part)}]]
 }
 
-# a port's strap on Metal5, away from the latch's capacitors
+# a port's strap on Metal5
 proc strap {net part} {
     global width
     lassign [at_part $part $net] x y
@@ -749,18 +796,9 @@ proc strap {net part} {
     label $net c m5
 }
 
-proc lane {net from to} {
-    lassign [at_part $from $net] x y1
-    lassign [at_part $to $net] - y2
-    vwire m4 $x $y1 $y2
-}
-
 start sense_column
-set base(sense_latch) 0
-# parts keep their own rails, 1 um apart, since each ties its rail to its own stubs
-set base(trim_dac) [expr {$latch_height + 1.0}]
-set base(preamp) [expr {$base(trim_dac) + $trim_height + 1.0}]
-set base(precharge) [expr {$base(preamp) + $preamp_height + 0.6}]
+foreach part {sense_latch trim_dac preamp} { set base($part) 0 }
+set base(precharge) [expr {$row_b + 0.6}]
 set height [expr {$base(precharge) + $precharge_height}]
 foreach part {sense_latch trim_dac preamp precharge} {
     box 0 0 0 0
@@ -770,32 +808,23 @@ foreach part {sense_latch trim_dac preamp precharge} {
 box 0 0 0 0
 select clear
 
-# one well across the gap between the preamp's VDD rail and the precharge
-rect nwell 0.2 [expr {$base(preamp) + $preamp_height}] [expr {$width - 0.2}] [expr {$base(precharge) + 0.3}]
-
-# supply lanes, and OUT and MIR from the latch's capacitors to the pair
+# supply lanes, and the lanes of the switching and bias lines
 vwire m4 0.4 0 $height 0.4
 vwire m4 [expr {$width - 0.4}] 0 $height 0.4
-lane OUT sense_latch preamp
-lane MIR sense_latch preamp
-# the switching and bias lanes cross the trim on Metal5, away from OUT and MIR
-set low [expr {$latch_height + 0.7}]
-set high [expr {$base(preamp) - 0.5}]
-foreach {net from to} {PRE_N sense_latch precharge VPRE sense_latch precharge PAE trim_dac preamp VBN trim_dac preamp} {
-    lassign [at_part $from $net] x y1
-    lassign [at_part $to $net] - y2
-    set ys [lsort -real [list $y1 $y2 [expr {max($y1, $low)}] $high]]
-    vwire m4 $x [lindex $ys 0] [lindex $ys 1]
-    vwire m5 $x [expr {[lindex $ys 1] - 0.37}] [expr {[lindex $ys 2] + 0.37}]
-    vwire m4 $x [lindex $ys 2] [lindex $ys 3]
-    foreach y [lrange $ys 1 2] {
-        via via4 $x $y
-        vwire m4 $x [expr {$y - 0.37}] [expr {$y + 0.37}]
-    }
-}
-foreach net {BL BLB} {
-    lassign [at_part precharge $net] x y
-    vwire m4 $x [expr {$base(preamp) + $preamp_height}] $height
+
+# VPRE steps aside past the trim's gate pins; PAE turns to the gate of the unit slice's switch
+lassign [at_part precharge VPRE] x top
+lassign [at_part sense_latch VPRE] - low
+route m4 [list $x $top $x $edge 1.37 $edge 1.37 $turn $x $turn $x $low]
+lassign [at_part precharge PRE_N] x top
+lassign [at_part sense_latch PRE_N] - low
+vwire m4 $x $low $top
+set x $lane(PAE)
+route m4 [list $x $pae_top $x $edge [chain 10] $edge [chain 10] $join]
+vwire m4 $lane(VBN) [dict get $bands tail gate,0] $vbn_top
+foreach {net y0} [list BL $bl_g BLB $blb_g] {
+    set x $lane($net)
+    vwire m4 $x $y0 $height
     box $x [expr {$height - 0.2}] $x [expr {$height - 0.2}]
     label $net c m4
 }
@@ -807,8 +836,8 @@ label DOUT c m4
 # ports
 strap PRE_N precharge
 strap VPRE precharge
-strap PAE preamp
-strap VBN preamp
+strap PAE trim_dac
+strap VBN trim_dac
 strap SAE sense_latch
 # each column has its own trim code, so T0 to T4 stay on their pads: a strap would join neighbours
 foreach net {T0 T1 T2 T3 T4} {

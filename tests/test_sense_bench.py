@@ -28,18 +28,27 @@ def test_bisect_narrows_to_the_threshold():
 
 
 def test_flip_point_keeps_the_sign():
-    assert flip_point(column(7.3), 48, 7) == pytest.approx(7.3, abs=0.4)
-    assert flip_point(column(-7.3), 48, 7) == pytest.approx(-7.3, abs=0.4)
+    assert flip_point(column(7.3), -48, 48, 7).split_mv == pytest.approx(7.3, abs=0.4)
+    assert flip_point(column(-7.3), -48, 48, 7).split_mv == pytest.approx(-7.3, abs=0.4)
+    assert not flip_point(column(-7.3), -48, 48, 7).beyond
 
 
 def test_flip_point_uses_the_split_found_at_sae():
     # half of the injected split reaches the bitlines, so the flip lies at 3 mV of split, not 6
-    assert flip_point(column(3.0, gain=0.5), 48, 9) == pytest.approx(3.0, abs=0.2)
+    found = flip_point(column(3.0, gain=0.5), -48, 48, 9)
+    assert found.split_mv == pytest.approx(3.0, abs=0.2)
+    assert found.edge_mv == pytest.approx(6.0, abs=0.2)
+
+
+def test_flip_point_in_an_off_centre_range():
+    assert flip_point(column(5.2), 4.0, 7.0, 5).split_mv == pytest.approx(5.2, abs=0.1)
+    assert flip_point(column(-5.2), -7.0, -4.0, 5).split_mv == pytest.approx(-5.2, abs=0.1)
 
 
 def test_flip_point_beyond_the_range_gives_the_bound():
-    assert flip_point(column(60), 48, 7) == 48
-    assert flip_point(column(-60), 48, 7) == -48
+    assert flip_point(column(60), -48, 48, 7) == sense_bench.Flip(48, pytest.approx(48 - 96 / 128), True)
+    assert flip_point(column(-60), -48, 48, 7) == sense_bench.Flip(-48, -48, True)
+    assert flip_point(column(2.0), 3.0, 6.0, 4).beyond
 
 
 def test_worst_magnitude_in_both_orders():
@@ -53,13 +62,51 @@ def test_worst_magnitude_in_both_orders():
 def test_least_split_is_the_weakest_correct_level():
     # the split grows with the wordline level as 100 mV a volt; a read is correct from 30 mV
     run = lambda level: Trial(level * 100 > 30, level * 100)
-    least, resolution = split.least_split_mv(run, steps=9)
-    assert least == pytest.approx(30, abs=0.5)
-    assert 0 < resolution < 2
-    assert split.least_split_mv(run, steps=5)[1] > 4 * resolution
-    assert split.least_split_mv(lambda level: Trial(True, level * 100), steps=5) == (pytest.approx(20.0 + 80 / 32), 0.0)
+    least, resolution = split.least_split_mv(run)
+    assert least == pytest.approx(30, abs=0.75)
+    assert 0 < resolution <= split.RESOLUTION_PCT
+    assert split.least_split_mv(run, target_pct=0.1)[1] < resolution / 4
+    levels = []
+
+    def always(level):
+        levels.append(level)
+        return Trial(True, level * 100)
+    assert split.least_split_mv(always, trials=5) == (pytest.approx(20.0), 0.0)
+    assert levels == [0.2]
     with pytest.raises(BenchError):
         split.least_split_mv(lambda level: Trial(False, level * 100))
+
+
+def test_resolution_is_the_larger_split_s_in_both_orders():
+    assert split.resolution_of_worst([3.0, 8.0], [12.0, 2.0]) == 2.0
+    assert split.resolution_of_worst([8.0, 3.0], [2.0, 12.0]) == 2.0
+    assert split.resolution_of_worst([9.0, 3.0], [4.5, 1.0]) == 4.5
+    with pytest.raises(BenchError):
+        split.resolution_of_worst([], [])
+    with pytest.raises(BenchError):
+        split.resolution_of_worst([3.0, 8.0], [12.0])
+
+
+def test_least_split_stops_after_its_trials():
+    levels = []
+
+    def run(level):
+        levels.append(level)
+        return Trial(level > 0.5001, level * 100)
+    least, resolution = split.least_split_mv(run, trials=4, target_pct=0.001)
+    assert levels == pytest.approx([0.2, 0.6, 0.4, 0.5])
+    assert least == pytest.approx(60.0)
+    assert resolution == pytest.approx(100 * 10 / 60)
+
+
+def test_least_split_stops_once_resolved():
+    levels = []
+
+    def run(level):
+        levels.append(level)
+        return Trial(level > 0.33, level * 100)
+    split.least_split_mv(run, trials=40, target_pct=1.0)
+    assert 7 <= len(levels) <= 10
 
 
 def test_values_reads_numbers_and_failures():
@@ -146,11 +193,14 @@ def test_flips_give_memory_and_worst_in_both_orders():
 
 
 class FakeColumn:
-    """Reads 1 when the injected split exceeds its flip point, which is lower by memory_mv after a 1."""
+    """Reads 1 when the split, 1.2 times the injected one, exceeds its flip point, which is lower by memory_mv
+    after a 1."""
 
     def __init__(self, flip_mv, memory_mv=0.0, vdd=1.2):
         self.flip_mv, self.memory_mv, self.vdd = flip_mv, memory_mv, vdd
         self.release_mv = 7.0
+        self.inject = 0.7
+        self.timing = {"pre_rise": offset.CYCLE + 0.6, "sae_rise": offset.CYCLE + 2.0}
 
     def two_reads(self, changes):
         first_mv, second_mv = (step * 1000 * offset.COUPLING * self.vdd / 0.5 for step in
@@ -168,8 +218,8 @@ class FakeColumn:
 
 def test_trial_reads_after_the_asked_decision():
     column = FakeColumn(flip_mv=3.0, memory_mv=2.0)
-    after_one = offset.flip_point(lambda split: offset.trial(column, "fake", 1, split), 24, 12)
-    after_zero = offset.flip_point(lambda split: offset.trial(column, "fake", 0, split), 24, 12)
+    after_one = flip_point(lambda split: offset.trial(column, "fake", 1, split), -24, 24, 12).split_mv
+    after_zero = flip_point(lambda split: offset.trial(column, "fake", 0, split), -24, 24, 12).split_mv
     assert after_one == pytest.approx(1.0, abs=0.05)
     assert after_zero == pytest.approx(3.0, abs=0.05)
 
@@ -178,6 +228,56 @@ def test_trial_fails_when_the_read_before_is_wrong():
     column = FakeColumn(flip_mv=80.0)
     with pytest.raises(BenchError):
         offset.trial(column, "fake", 1, 0.0)
+
+
+def test_trial_fails_when_the_split_misses_its_window():
+    column = FakeColumn(flip_mv=3.0)
+    column.timing["sae_rise"] = offset.CYCLE + column.inject + 0.2
+    with pytest.raises(BenchError):
+        offset.trial(column, "fake", 1, 0.0)
+    column = FakeColumn(flip_mv=3.0)
+    column.timing["pre_rise"] = offset.CYCLE + column.inject + 0.05
+    with pytest.raises(BenchError):
+        offset.trial(column, "fake", 1, 0.0)
+
+
+def test_second_search_near_the_first_finds_the_memory():
+    column = FakeColumn(flip_mv=3.0, memory_mv=0.8)
+    releases = []
+    one = offset.flip_search(column, "fake", 1, -12, 12, 6, releases)
+    zero = offset.flip_search(column, "fake", 0, one.edge_mv - 1.5, one.edge_mv + 1.5, 3, releases,
+                              slope=one.slope)
+    assert not one.beyond and not zero.beyond
+    assert one.flip_mv == pytest.approx(2.2, abs=0.2)
+    assert zero.flip_mv == pytest.approx(3.0, abs=0.2)
+    assert one.slope == pytest.approx(1.2, abs=0.01)
+    assert releases == [7.0] * 9
+
+
+def test_equal_flips_give_no_memory():
+    # the second search ends on the first one's grid, so a column without memory shows none
+    for flip in (3.0, -4.1, 0.05):
+        column = FakeColumn(flip_mv=flip)
+        one = offset.flip_search(column, "fake", 1, -12, 12, 6, [])
+        zero = offset.flip_search(column, "fake", 0, one.edge_mv - 1.5, one.edge_mv + 1.5, 3, [], slope=one.slope)
+        assert offset.Flips(one.flip_mv, zero.flip_mv, 0).memory_mv == pytest.approx(0, abs=0.02)
+
+
+def test_second_search_beyond_its_range_is_flagged():
+    column = FakeColumn(flip_mv=3.0, memory_mv=2.5)
+    one = offset.flip_search(column, "fake", 1, -12, 12, 6, [])
+    zero = offset.flip_search(column, "fake", 0, one.edge_mv - 1.5, one.edge_mv + 1.5, 3, [], slope=one.slope)
+    assert zero.beyond
+    assert zero.flip_mv == pytest.approx(one.edge_mv + 1.5, abs=0.05)
+
+
+def test_kick_with_a_given_slope():
+    trials = [offset.Trial(False, 0.9 * injected - 3.0, injected) for injected in (2.0, 2.5, 2.25)]
+    assert offset.kick_mv(trials, slope=0.9) == pytest.approx(-3.0)
+    assert offset.kick_mv(trials[:1], slope=0.9) == pytest.approx(-3.0)
+    assert offset.kick_mv(trials, slope=0.45) != pytest.approx(-3.0, abs=0.5)
+    with pytest.raises(BenchError):
+        offset.kick_mv([], slope=0.9)
 
 
 def test_kick_is_the_split_with_nothing_injected():

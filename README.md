@@ -113,8 +113,8 @@ list of open items, signoff/pending. `bash .ci/run` does the same from an empty 
 The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner
 and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending with its reason. It also needs ngspice 45 with OSDI and
-d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Python 3 with NumPy and pytest, and the IHP SG13G2
-kit.
+d_cosim, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog 13, Python 3 with NumPy and pytest,
+and the IHP SG13G2 kit.
 
 ## Design
 
@@ -136,12 +136,17 @@ kit.
 | decoder | netlist/decoder.spice | two predecoders and 16 row drivers |
 | line_buffer | netlist/line_buffer.spice | the macro |
 
-The sense column is also drawn: layout/sense_column.tcl is a Magic script (`make layout` runs it and writes the
-GDS into build/layout/) that places the kit's device generators and wires them, 8.0 um wide and 99 um tall, with
-the input pair and the mirror interdigitated about their centre, the trim slices in two rows under bars of the
-tail's length with dummies at both ends, and every port labelled on metal (doc/plots/sense_column_layout.png).
-signoff/sense_column.toml holds it to DRC, LVS and the gain row. The line buffer's benches still simulate the
-column's schematic, because the drawn column carries 20 fF of wiring on OUT against a 10 fF budget.
+The sense column and the bias block are also drawn: layout/sense_column.tcl and layout/bias.tcl are Magic scripts
+(`make layout` runs them and writes the GDS into build/layout/) that place the kit's device generators and wire
+them, with the drawing helpers that both use in layout/draw.tcl. The column is 8.0 um wide and 83 um tall, with the
+input pair and the mirror interdigitated about their centre and their drains facing each other, the trim's
+steering switches in one row under them with the latch's capacitors above it, the trim slices in two rows under
+bars of the tail's length with dummies at both ends, and every port labelled on metal
+(doc/plots/sense_column_layout.png). The bias block is 42.7 um x 41.2 um, set by its 2.4 pF capacitor, with the
+diode and the resistor under the capacitor's bottom plate. signoff/sense_column.toml holds both to DRC, LVS and the
+gain row. The line buffer's benches still simulate the column's schematic: the drawn column's output time
+constant is 0.64 to 0.86 ns against 0.45 ns, and its 116 extracted devices against 92 would lengthen every macro
+run.
 
 The leaf schematics in cells/ are drawn in xschem and are the sources. The array, the macro and the macro benches
 are typed out by the scripts in scripts/, which are committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
@@ -153,14 +158,20 @@ across the pre-amplifier and the hold on the latch inputs open, and the wordline
 after the wordline at ss and fires the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when
 V(BL) > V(BLB)). PAE falls before PRE_N, and no current flows in a column between reads. A write
 replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
-the rising edge of CLK until the self-timed pulse ends, about 3 ns after it at ss.
+the rising edge of CLK until the self-timed pulse ends, 3.7 ns after it at ss, 1.08 V, 85 C, and CLK must then stay
+low for at least 2.7 ns while the delay chain resets. After the clock has been stopped, the first read of a 0 may give no
+decision at 1.08 V and -20 C (Design failures, Sense column), so one read whose result is thrown away
+follows every restart of the clock.
 
 The trim search (rtl/trim_search.sv) is a successive approximation over all columns in five steps, the first trial
 at code 16. It keeps a trial bit while the column reads 1, samples DOUT and changes TRIM and CAL on the falling edge
 of the clock, and flags every column that ends at code 0 or 31. The offset and split benches run it against one
 sense column through ngspice's d_cosim at 27 C and 1.2 V, then hold the code found. Each later search (a flip
 point or a least split) runs its trials in one ngspice process in pipe mode, which changes only the bench's
-sources between trials.
+sources between trials. In both benches, and in the search, the control block on transistors makes PAE, PRE_N,
+WLEN and SAE from a CLK with a 6.6 ns period, high for 3.9 ns and low for 2.7 ns, so the windows inside a read are
+the macro's at each corner and supply; the split bench's wordlines come from two row drivers on WLEN, each on a
+supply of its own that sets the wordline's level.
 
 ## Documents
 
