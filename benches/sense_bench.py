@@ -12,14 +12,14 @@ SEARCH_VVP = ROOT / "build" / "rtl" / "trim_search_1.vvp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # bench clock, ns from the start of a cycle. CLK stays high until the self-timed pulse has ended at every corner
-# (3.66 ns after CLK at ss, 1.08 V, 85 C) and low for 2.7 ns, since the delay chain's nodes take 2.5 ns to reset at
+# (3.55 ns after CLK at ss, 1.08 V, 85 C) and low for 2.7 ns, since the delay chain's nodes take 2.5 ns to reset at
 # ss and a shorter low time delays PAE and PRE_N of the next read; the control block sets every edge inside a read.
 # The cycle is shorter than the macro's 10 ns, so the column idles 4 to 5 ns between reads instead of 7 to 8.
 CYCLE = 6.6
 CLOCK_RISE = 0.2
 CLOCK_FALL = 4.1
 EDGE = 0.1
-# DOUT of a read is taken this far into its cycle, at least 0.8 ns after SAE; at ss, 1.08 V, 85 C SAE rises 2.18 ns
+# DOUT of a read is taken this far into its cycle, at least 0.8 ns after SAE; at ss, 1.08 V, 85 C SAE rises 2.05 ns
 # after CLK and the latch at 1.08 V takes 0.5 ns to decide
 DECIDED = 3.5
 # largest time step, ns: against 10 ps, 25 ps changed the trim search's code by one step in 2 of 10 samples at ss

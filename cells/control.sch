@@ -666,7 +666,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=M4 l=0.13u w=1.5u ng=4 m=1 mode
 C {lab_wire.sym} 120 55 0 0 {name=l3 lab=clock_b}
 C {lab_pin.sym} -60 500 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} -60 730 0 0 {name=l5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M5 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 670 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 615 0 0 {name=l6 lab=clock_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 560 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -764,7 +764,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1650 0 0 {name=M73 l=0.13u w=3.7u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1740 0 0 {name=M74 l=0.13u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 1650 0 0 {name=l32 lab=CLK}
 C {lab_wire.sym} 3540 1685 0 0 {name=l33 lab=pae_enable}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3960 1540 0 0 {name=M75 l=0.13u w=11u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 1540 0 0 {name=M75 l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 1650 0 0 {name=M76 l=0.13u w=2.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 3860 1595 0 0 {name=l34 lab=pae_b}
 C {lab_pin.sym} 2900 1920 0 0 {name=l35 lab=VDD}
@@ -831,8 +831,8 @@ T {clock input, NMOS for a fast} -40 -130 0 0 0.2 0.2 {}
 T {falling clock_b and CKI rise} -40 -110 0 0 0.2 0.2 {}
 T {22 input latches and wire, 100 fF: PMOS for CKI at 0.13 ns at ss,} 220 -130 0 0 0.2 0.2 {}
 T {NMOS small since the fall is not timed} 220 -110 0 0 0.2 0.2 {}
-T {chain head and the PRE_N and WDE gates; long PMOS,} -40 420 0 0 0.2 0.2 {}
-T {so that PRE_N rises 0.35 ns after PAE and OUT and MIR recover from the tail's first surge} -40 440 0 0 0.2 0.2 {}
+T {chain head and the PRE_N and WDE gates;} -40 420 0 0 0.2 0.2 {}
+T {small, for PRE_N 0.25 ns after PAE} -40 440 0 0 0.2 0.2 {}
 T {L = 0.85 um puts WLEN 0.1 ns} 120 360 0 0 0.2 0.2 {}
 T {after PRE_N at every corner} 120 380 0 0 0.2 0.2 {}
 T {seven stages, L = 1.15 um then 0.85 um: WL to SAE 1.08 ns at ss. In each stage a long NMOS pulls a small node down and the next inverter restores the edge, whose PMOS is wide} 440 360 0 0 0.2 0.2 {}
@@ -850,8 +850,8 @@ T {16 columns and wire, 100 fF: PRE_N at 0.38 ns at ss,} 3920 970 0 0 0.2 0.2 {}
 T {0.25 ns after PAE} 3920 990 0 0 0.2 0.2 {}
 T {stack for PRE_N's rise from clock;} 3600 970 0 0 0.2 0.2 {}
 T {clock-side PMOS holds only} 3600 990 0 0 0.2 0.2 {}
-T {16 columns and wire, 100 fF: PMOS for PAE at 0.13 ns} 3920 1410 0 0 0.2 0.2 {}
-T {at ss, NMOS for the fall} 3920 1430 0 0 0.2 0.2 {}
+T {16 columns and wire, 120 fF: a slow PMOS, so that the tails' switches open gradually} 3920 1410 0 0 0.2 0.2 {}
+T {and the pair's floating source does not pull OUT and MIR below their read level; NMOS for the fall} 3920 1430 0 0 0.2 0.2 {}
 T {window end, off in a write;} 3220 1410 0 0 0.2 0.2 {}
 T {its PMOS only reset the node} 3220 1430 0 0 0.2 0.2 {}
 T {first gate from the pin, stack for PAE's rise;} 3600 1410 0 0 0.2 0.2 {}

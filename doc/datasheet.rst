@@ -26,7 +26,7 @@ Ports
      - 10 uA reference current, sunk by the macro.
    * - CLK
      - input
-     - The rising edge starts a cycle. CLK must stay high until the self-timed pulse ends, 3.7 ns at ss, 1.08 V,
+     - The rising edge starts a cycle. CLK must stay high until the self-timed pulse ends, 3.6 ns at ss, 1.08 V,
        85 C, and then low for at least 2.7 ns: the control block's delay chain takes 2.5 ns to reset at ss, and a shorter low
        time delays PAE and PRE_N of the next cycle while its wordline and SAE keep their time.
    * - A0 to A3, WE, CAL, DIN0 to DIN15

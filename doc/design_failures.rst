@@ -137,18 +137,20 @@ Sense column
      - Control's delay chain and drivers made lighter (98 to 84 uA in the control bench), VBN's capacitor from
        0.6 to 2.4 pF (8 uA), and the tail from 50 to 45 uA: 394 uA at tt. PAE still falls before PRE_N: letting it
        fall with SAE, after precharge, halved the memory at ss but cost about 40 uA.
-   * - With the control block driving the offset bench, sample 5 broke the held offset row at four corners: 21.5 mV
-       at fs (at 1.08 V, 85 C the column read 1 down to the search's -24 mV), 10.5 mV at ff, 8.28 mV at tt. With the
-       same bench and PRE_N 0.1 ns earlier (before the release fix in the control block) it had given 8.96 mV at fs
-       and 6.18 mV at ff; with PRE_N 0.27 ns later (M5 0.8 um long, fs and ff only) fs still lay beyond 25 mV.
+   * - With the control block driving the offset bench, the held offset of sample 5 was 8.96 mV at fs and 6.18 mV
+       at ff; with PRE_N 0.1 ns later (the first attempt at the release, above) 21.5 mV at fs (at 1.08 V, 85 C the
+       column read 1 down to the search's -24 mV), 10.5 mV at ff and 8.28 mV at tt, and with PRE_N 0.27 ns later
+       (fs and ff only) beyond 25 mV at fs.
      - Between reads the pair's common source floats high, and when PAE rises it discharges into the tail through
        the PAE switch. During the reset OUT - MIR then swings from -31 mV (0.23 ns after PAE) to +16 mV (0.38 ns)
        and +23 mV (0.48 ns) at fs, sample 5, 1.08 V, 85 C with no split, since the OUT-MIR short does not hold the
        light OUT to the heavy MIR, and the latch's weakly held inputs differ from it by another 8 to 15 mV at the
        release. The release samples a different point of that swing at each supply and temperature, and the trim,
        found at 1.2 V and 27 C, does not cancel the difference.
-     - Open (the fifth attempt at the held offset). A tail switch below the tail's current source, so that no surge
-       reaches OUT and MIR, and a stronger OUT-MIR short come next; both change the drawn column.
+     - Fifth attempt at the held offset: PAE's driver slowed (above), so that the surge is smaller, with PRE_N where
+       it was. Sample 5 then gave 6.43 mV at fs and 4.96 mV at ff, and the other corners met the row (offset bench
+       by corner, ten samples each). Still open at fs; a tail switch below the tail's current source, so that no
+       surge reaches OUT and MIR, and a stronger OUT-MIR short come next, and both change the drawn column.
    * - The first read after the clock has been stopped gives no decision for a 0 at -40 mV at ss (all four supply
        and temperature extremes) and at tt at 1.08 V and 1.32 V, -20 C; at -200 mV too at tt, 1.08 V, -20 C. A 1
        decides, and continuous reads do (hand runs of the offset bench's deck from its stopped-clock operating
@@ -230,11 +232,14 @@ Control and decoder
      - Between reads the pair's common source floats high; when PAE rises it discharges into the tail through the
        PAE switch, and the surge pulls OUT and MIR about 50 mV below their read level. MIR takes about 0.5 ns to
        recover, and PRE_N rose 0.16 ns after PAE at that supply.
-     - The PMOS of the internal clock's inverter (M5) is 0.4 um long instead of 0.13 um, so PRE_N, WLEN, SAE and
-       WDE come 0.1 ns later (PRE_N 0.41 ns after PAE at ss instead of 0.29): 35.9 mV on the same sample by hand,
-       for about 0.1 ns of access time.
+     - First attempt: the PMOS of the internal clock's inverter (M5) made 0.4 um long, so that PRE_N, WLEN, SAE and
+       WDE came 0.1 ns later: 35.9 mV on the same sample by hand, but in the sign-off run the supply current rose
+       from 394 to 411 uA at tt (PAE, which ends on the delay chain, stayed on 0.1 ns longer, and the slow clock
+       edge drew 7 uA more in control), WLEN rose 0.7 ps before WDE in a write at fs, and sample 5's held offset
+       grew (below). Kept: PAE's driver PMOS is 4 um wide instead of 11 um, so PAE rises in about 0.1 ns and the
+       tails' switches open gradually: 29.8 mV on the same sample by hand, with PRE_N, WLEN and SAE where they were.
    * - The column benches let CLK fall 3.25 ns after it rose, before the self-timed pulse had ended at ss, 1.08 V,
-       85 C (3.55 ns, and 3.66 ns after the change above).
+       85 C (3.55 ns).
      - The pulse is longest at 85 C; the control bench holds CLK high for 5 ns, at the corners' own temperature.
      - The column benches hold CLK high for 3.9 ns, and the datasheet gives the pulse at ss, 85 C.
    * - With CLK low for 0.7 ns between two reads (tt), PAE and PRE_N of the second read came 0.66 and 0.56 ns

@@ -118,7 +118,7 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        the read level and a PMOS for the idle level; every read leaves OUT and MIR at the level from which the next
        one settles, and the offset bench finds each flip point after a 1 and after a 0. The output time constant is
        0.47 ns at ff against 0.45 ns.
-     - memory_mv and offset_trimmed_mv rows (offset bench), preamp_tau_ns row (gain bench); open items in
+     - memory_mv row (offset bench, met at every corner); offset_trimmed_mv and preamp_tau_ns rows, open in
        signoff/pending
    * - R9
      - Between reads all 32 trim units sink through the mirror diode, 4.2 uA a column, and the units are 0.15 by
@@ -137,8 +137,8 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        a CLK through 50 ohm; PAE, PRE_N, SAE and WLEN come from it at each corner and supply, the search drives CAL,
        and the split bench's wordlines come from two row drivers on WLEN. The offset bench checks in every trial
        that the split is stepped in between the release and 0.3 ns before SAE, and both benches that SAE rises at
-       least 1 ns before DOUT is read (offset and split benches, every corner).
-     - covered
+       least 0.8 ns before DOUT is read.
+     - offset and split benches, every corner
    * - R11
      - The offset bisection reads each positive trial after a 0 and each negative trial after a 1, so decision
        memory shifts or hides the offset.
@@ -179,16 +179,20 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - fatal
      - Built: between reads OUT and MIR keep the level at which the last read left them, so the tail and mirror bring
        them to their read level before the release; the offset bench prints MIR's distance from its read level at the
-       release.
-     - release_mv row (at most 50 mV, ten samples, every corner)
+       release. With the control block on transistors in the bench the tail's surge at PAE left MIR 51 mV off at
+       fs, 1.32 V, 85 C, and PAE's driver is now slow, so the tails' switches open gradually. From the operating
+       point of a stopped clock OUT and MIR start 0.5 V higher, and the first read of a 0 then gives no decision at
+       ss and at tt, -20 C: open, with one read thrown away after a restart in the datasheet.
+     - release_mv row (at most 50 mV, ten samples, every corner); first_read_after_stop in signoff/pending
    * - R17
      - Magic's netlist can carry one device a finger, so the drawn column could add a quarter to the macro's
        devices, and the plan's benches summed to more than its CPU budget.
      - serious
-     - Built in part: layout/sense_column.tcl draws the column, 8.0 um x 99 um, with few long fingers; Magic extracts
-       126 devices against the schematic's 92 (116 fingers and 10 shorted dummies). The line buffer's benches still
-       run on the schematic, because the drawn column carries 20 fF of wiring on OUT, and the ss checkerboard on the
-       extracted macro has not been timed.
+     - Built in part: layout/sense_column.tcl draws the column, 8.0 um x 83 um, with few long fingers; Magic extracts
+       116 devices against the schematic's 92, one device a finger in the interdigitated pair and mirror. The second
+       floorplan brought OUT's wiring to 9.34 fF, but the extracted column's output time constant is 0.64 to 0.86
+       ns, so the line buffer's benches still run on the schematic, and the ss checkerboard on the extracted macro
+       has not been timed.
      - sense_column configuration (DRC, LVS, the gain row and the layout fault); open: sense_column_layout in
        signoff/pending
    * - R18
@@ -212,6 +216,7 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - serious
      - Built in part: the tail, the output's load and the supply current were set together. A 50 uA tail met 0.44 ns
        at ff but took the supply current over 400 uA, so the tail is 45 uA and the output time constant 0.47 ns at ff.
-       The split bench runs nine halvings of the wordline level instead of seven and prints the distance between the
-       last wrong and the first right read as resolution_pct: 5% or less in 47 of 50 runs, 16.4% at worst (fs).
-     - preamp_tau_ns and split_resolution_pct in signoff/pending
+       The split bench tries the weakest wordline level first and then halves the level until the distance between
+       the last wrong and the first right read is 2.5% or less of the larger least split, the bench's result, for
+       at most twelve trials a polarity; it prints that distance as resolution_pct.
+     - preamp_tau_ns in signoff/pending; split_resolution_pct row (at most 5%, every corner)

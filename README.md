@@ -158,7 +158,7 @@ across the pre-amplifier and the hold on the latch inputs open, and the wordline
 after the wordline at ss and fires the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when
 V(BL) > V(BLB)). PAE falls before PRE_N, and no current flows in a column between reads. A write
 replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
-the rising edge of CLK until the self-timed pulse ends, 3.7 ns after it at ss, 1.08 V, 85 C, and CLK must then stay
+the rising edge of CLK until the self-timed pulse ends, 3.6 ns after it at ss, 1.08 V, 85 C, and CLK must then stay
 low for at least 2.7 ns while the delay chain resets. After the clock has been stopped, the first read of a 0 may give no
 decision at 1.08 V and -20 C (Design failures, Sense column), so one read whose result is thrown away
 follows every restart of the clock.
