@@ -91,7 +91,7 @@ schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and th
 41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's figures are
 still from their schematics; the drawn column's own figures are in the README.
 
-In standby (clock stopped) the leakage bench at ff, 85 C gave 6.27 nA a bit for the whole macro, 1.61 uA in all, in
+In standby (clock stopped) the leakage bench at ff, 85 C gave 6.22 nA a bit for the whole macro, 1.59 uA in all, in
 the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the
-array's 256 cells take about 0.54 uA and the periphery the rest, about 1.07 uA; one sense column on supplies of its
+array's 256 cells take about 0.54 uA and the periphery the rest, about 1.05 uA; one sense column on supplies of its
 own took 21.4 nA, so the 16 sense columns take 0.34 uA of the periphery's share.

@@ -148,9 +148,10 @@ Sense column
        release. The release samples a different point of that swing at each supply and temperature, and the trim,
        found at 1.2 V and 27 C, does not cancel the difference.
      - Fifth attempt at the held offset: PAE's driver slowed (above), so that the surge is smaller, with PRE_N where
-       it was. Sample 5 then gave 6.43 mV at fs and 4.96 mV at ff, and the other corners met the row (offset bench
-       by corner, ten samples each). Still open at fs; a tail switch below the tail's current source, so that no
-       surge reaches OUT and MIR, and a stronger OUT-MIR short come next, and both change the drawn column.
+       it was. With a 4 um driver sample 5 gave 6.43 mV at fs and 4.96 mV at ff; with the 7 um driver that the
+       release and memory rows at ss need, 8.36 mV at fs. Still open; a tail switch below the tail's current
+       source, so that no surge reaches OUT and MIR, and a stronger OUT-MIR short come next, and both change the
+       drawn column.
    * - The first read after the clock has been stopped gives no decision for a 0 at -40 mV at ss (all four supply
        and temperature extremes) and at tt at 1.08 V and 1.32 V, -20 C; at -200 mV too at tt, 1.08 V, -20 C. A 1
        decides, and continuous reads do (hand runs of the offset bench's deck from its stopped-clock operating
@@ -236,8 +237,11 @@ Control and decoder
        WDE came 0.1 ns later: 35.9 mV on the same sample by hand, but in the sign-off run the supply current rose
        from 394 to 411 uA at tt (PAE, which ends on the delay chain, stayed on 0.1 ns longer, and the slow clock
        edge drew 7 uA more in control), WLEN rose 0.7 ps before WDE in a write at fs, and sample 5's held offset
-       grew (below). Kept: PAE's driver PMOS is 4 um wide instead of 11 um, so PAE rises in about 0.1 ns and the
-       tails' switches open gradually: 29.8 mV on the same sample by hand, with PRE_N, WLEN and SAE where they were.
+       grew (below). Second attempt, kept: PAE's driver PMOS narrower, so that the tails' switches open gradually,
+       with PRE_N, WLEN and SAE where they were. At 4 um instead of 11 um the same sample gave 29.8 mV by hand and
+       26.2 mV was the worst at fs, but at ss MIR was not yet down from its idle level at the release (51.7 mV,
+       sample 4) and the memory reached 1.14 mV; at 7 um the worst is 49.1 mV at fs and 34.9 mV at ss, with
+       0.97 mV of memory at ss (offset bench, ten samples at each corner).
    * - The column benches let CLK fall 3.25 ns after it rose, before the self-timed pulse had ended at ss, 1.08 V,
        85 C (3.55 ns).
      - The pulse is longest at 85 C; the control bench holds CLK high for 5 ns, at the corners' own temperature.
@@ -291,8 +295,8 @@ Benches and tools
        samples, all of it at 1.08 V and 85 C, where a flip point after a 1 lay beyond -24 mV.
      - DOUT was read 0.6 ns after SAE. There SAE rises 2.05 ns after CLK, and the latch, whose inputs sit at 0.68 V
        instead of VPRE, took more than 0.5 ns to decide, so the bench read the last decision again.
-     - DOUT is read at the falling edge of CLK, as the trim search reads it, and a bench fails where SAE rises less
-       than 1 ns before.
+     - DOUT is read 3.5 ns into the cycle, 0.6 ns before CLK falls, and a bench fails where SAE rises less than
+       0.8 ns before.
    * - The offset bench stopped every run at ff: the split, stepped in 0.75 ns into each cycle, arrived less than
        0.3 ns before SAE at 1.32 V, -20 C.
      - The control block's edges move by 0.4 ns over the corners and supplies: PRE_N rises 0.44 ns into the cycle

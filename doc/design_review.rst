@@ -154,7 +154,8 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        benches keep one ngspice process for each search, and the column has 92 devices instead of 125 (a latch of 29
        instead of 51, a trim of 50 instead of 60). Latch sequencing shared by the columns was tried and saved no
        device evaluation (Design failures, Sign-off time).
-     - the CPU and wall time of each bench in the README, from the sign-off run of .ci/run
+     - the CPU and wall time of each bench in the README, from the sign-off run of .ci/run (51 minutes of wall
+       time, 343 summed run minutes, with the control block in the column benches)
    * - R13
      - The doublet and output time constant rows hold at ss alone, but both are worst at the hot corners.
      - serious

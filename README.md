@@ -27,40 +27,44 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
-benches, which took 44 minutes of wall time on 8 cores (2,624 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
--20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The sense column is
-drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to its
-schematic, and the list of open items says so.
+benches, which took 51 minutes of wall time on 8 cores (3,078 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+-20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The offset and split
+benches drive the sense column from the control block on transistors. The sense column and the bias block are
+drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to their
+schematics, and the list of open items says so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
-| Read access, clock edge to DOUT | at most 3.5 ns | 2.89 ns | ss | met |
-| Minimum split read correctly after trim | at most 40 mV | 17.0 mV | sf, sample 2 | met |
-| Sense offset after trim, held over supply and temperature | at most 6 mV | 9.36 mV | fs, sample 5, 1.08 V, 85 C (1 of 50 beyond 6 mV) | open (signoff/pending) |
-| Sense offset before trim, 27 C, 1.2 V | printed | 10.7 mV | fs (50 samples from 0.20 mV) | printed |
+| Read access, clock edge to DOUT | at most 3.5 ns | 2.98 ns | ss | met |
+| Minimum split read correctly after trim | at most 40 mV | 34.6 mV | ff, sample 2 | met |
+| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.36 mV | fs, sample 5 (1 of 50 beyond 6 mV) | open (signoff/pending) |
+| Sense offset before trim, 27 C, 1.2 V | printed | 9.84 mV | 50 samples, from 0.20 mV | printed |
 | Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
-| Supply current, continuous reads at 100 MHz | at most 400 uA | 394 uA | tt | met |
-| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 6.27 nA | ff | missed (stretch) |
-| Readable split (stretch) | at most 25 mV | 17.0 mV | sf, sample 2 | met (stretch) |
+| Supply current, continuous reads at 100 MHz | at most 400 uA | 387.7 uA | tt | met |
+| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 6.22 nA | ff | missed (stretch) |
+| Readable split (stretch) | at most 25 mV | 34.6 mV | ff, sample 2 | missed (stretch) |
 
 The project holds more rows of its own, which the sign-off run prints: decoder addressing at every corner, the
-order of the control sequence, wordline to SAE at ss (1.08 ns), writes from the opposite stored bit, write and
+order of the control sequence, wordline to SAE at ss (1.07 ns), writes from the opposite stored bit, write and
 restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met),
 the pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open),
-the decision memory (1.19 mV at ss, sample 7, against 1 mV: open), MIR's distance from its read level at the
-release (33.9 mV at fs, sample 4, against 50 mV, met) and the split bench's resolution (16.4% at fs, sample 4,
-against 5%: open). The project's goal for the supply current, 320 uA, is open at 394 uA. The drawn column's own
-configuration, signoff/sense_column.toml, passes DRC, LVS and its planted layout fault; its gain row is met on the
-extracted column at every corner (18.39 dB at sf) but stays open until the bias block is drawn too.
+the decision memory (0.97 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
+(49.1 mV at fs, sample 2, against 50 mV, met) and the split bench's resolution (2.47% at ss, sample 7, against 5%,
+met). The project's goal for the supply current, 320 uA, is open at 387.7 uA. The drawn column's own
+configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and its gain row (18.30 dB at
+sf on the extracted column) with the bias block drawn too.
 
-In standby, at ff and 85 C, the leakage bench gives 6.27 nA a bit for the macro (1.61 uA). One cell beside the
-macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 1.07 uA; one
+In standby, at ff and 85 C, the leakage bench gives 6.22 nA a bit for the macro (1.59 uA). One cell beside the
+macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 1.05 uA; one
 sense column beside the macro takes 21.4 nA, so the 16 columns take 0.34 uA of it. No current flows in a column
 between reads.
+
+After the clock has been stopped, the first read of a 0 may give no decision at 1.08 V and -20 C; this is open
+(Design failures, Sense column), and the datasheet asks for one read, thrown away, after every restart.
 
 ### Sign-off time
 
@@ -68,32 +72,34 @@ The sign-off run must fit in CI's 120 minutes, and the architecture budgets 60 m
 aiming at 45 (Line buffer architecture, Verification).
 The table gives each bench's runs, the sum of their run times (each run has a core of its own, so this stands for
 CPU time) and the wall time from its first start to its last end, as `.ci/run` printed them with
-`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 284 summed minutes
-and 46 minutes of wall time.
+`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 273 summed minutes
+and 44 minutes of wall time.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| offset | 50 | 67.8 | 9.7 |
-| inverse | 5 | 58.8 | 22.8 |
-| checkerboard | 5 | 57.5 | 12.6 |
-| split | 50 | 43.8 | 9.3 |
-| access | 5 | 14.2 | 4.6 |
-| words | 1 | 12.2 | 12.2 |
-| current | 1 | 4.5 | 4.5 |
-| decoder | 5 | 3.5 | 1.1 |
-| control | 5 | 3.3 | 1.0 |
+| offset | 50 | 90.9 | 12.7 |
+| inverse | 5 | 69.2 | 27.2 |
+| checkerboard | 5 | 66.9 | 14.6 |
+| split | 50 | 66.5 | 13.6 |
+| access | 5 | 18.5 | 5.3 |
+| words | 1 | 11.0 | 11.0 |
+| current | 1 | 4.8 | 4.8 |
+| decoder | 5 | 4.3 | 1.7 |
+| control | 5 | 3.6 | 1.4 |
 | trim_dnl | 50 | 2.4 | 0.5 |
-| snm | 201 | 2.0 | 2.3 |
-| leakage | 1 | 1.7 | 1.7 |
-| trim_sign | 5 | 0.6 | 0.2 |
-| write | 5 | 0.2 | 0.2 |
+| leakage | 1 | 2.0 | 2.0 |
+| snm | 201 | 1.8 | 2.6 |
+| trim_sign | 5 | 0.6 | 0.3 |
+| write | 5 | 0.2 | 0.1 |
 | gain | 5 | 0.1 | 0.1 |
-| all | 394 | 272.7 | |
+| all | 394 | 342.8 | |
 
-The eleven macro runs took 10.7 to 12.6 minutes each, with 92 devices a column instead of 125 in the release
-before (the checkerboard at tt, 26 minutes in the release before, took 11.9). The offset bench now finds each held
-flip point twice, after a 1 and after a 0, which took its time from 49.5 to 67.8 summed minutes. The drawn column's
-configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
+The column benches now run the control block's 108 devices beside the column in every trial, with a 6.6 ns bench
+cycle that the clock's 2.7 ns low time needs: the offset bench took 90.9 summed minutes instead of 67.8 and the
+split bench 66.5 instead of 43.8, after a 25 ps largest step, an operating point without its first direct
+iteration, a narrow second flip search and the weakest wordline level tried first had cut them (Design failures,
+Sign-off time). The macro runs took 13 to 14 minutes each on average (words 11); the inverse runs' wall time of 27
+minutes spans the two waves. The drawn configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
 
 ## Getting started
 
