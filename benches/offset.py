@@ -79,11 +79,14 @@ class InjectedColumn(Column):
 
 
 def trial(column, name, previous, split_mv):
-    """One read at split_mv straight after a read that decided previous (1 or 0). The split is the one found at
-    SAE."""
+    """One read at split_mv straight after a read that decided previous (1 or 0), which every trial after the same
+    decision shares with its idle cycle. The split is the one found at SAE."""
     before = PREVIOUS_MV if previous else -PREVIOUS_MV
-    steps = injection_steps(before, split_mv, column.vdd, column.inject)
-    first, second, split = column.two_reads([change(node, steps[node], column.vdd) for node in steps])
+    vdd = column.vdd
+    earlier = injection_steps(before, 0, vdd, column.inject)
+    steps = injection_steps(split_mv, 0, vdd, column.inject)
+    first, second, split = column.read_after([change(node, earlier[node], vdd) for node in earlier],
+                                             [change(node, steps[node], vdd) for node in steps])
     if (first > column.vdd / 2) != bool(previous):
         raise BenchError(f"{name}: the read at {before} mV before the trial was not decided as {previous}")
     timing = column.timing

@@ -11,13 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VVP = ROOT / "build" / "rtl" / "trim_search_1.vvp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# bench clock, ns from the start of a cycle. CLK stays high until the self-timed pulse has ended at every corner
-# (3.55 ns after CLK at ss, 1.08 V, 85 C) and low for 2.7 ns, since the delay chain's nodes take 2.5 ns to reset at
-# ss and a shorter low time delays PAE and PRE_N of the next read; the control block sets every edge inside a read.
-# The cycle is shorter than the macro's 10 ns, so the column idles 4 to 5 ns between reads instead of 7 to 8.
-CYCLE = 6.6
+# bench clock, ns from the start of a cycle: the macro's 10 ns, high for 4.9 ns, so that the column idles 7 to 8 ns
+# between reads as it does at 100 MHz. The self-timed pulse ends 3.55 ns after CLK at ss, 1.08 V, 85 C, and the
+# delay chain's nodes take 2.5 ns to reset at ss; the control block sets every edge inside a read.
+CYCLE = 10.0
 CLOCK_RISE = 0.2
-CLOCK_FALL = 4.1
+CLOCK_FALL = 5.1
 EDGE = 0.1
 # DOUT of a read is taken this far into its cycle, at least 0.8 ns after SAE; at ss, 1.08 V, 85 C SAE rises 2.05 ns
 # after CLK and the latch at 1.08 V takes 0.5 ns to decide
@@ -245,48 +244,114 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
+def final_voltages(text):
+    """{node: volts} at the last point of an ASCII raw file, for the nodes that a .ic can set: a device's inner
+    nodes (named with #) and branch currents are left out."""
+    header, marker, body = text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", header)
+    listed = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\w+)\s*$", header.partition("Variables:")[2])
+    if not marker or not count or len(listed) != int(count[1]):
+        raise BenchError("the raw file has no list of variables that matches its count")
+    try:
+        numbers = [float(token) for token in body.split()]
+    except ValueError as garbled:
+        raise BenchError(f"the raw file holds a value that is not a number: {garbled}") from None
+    width = len(listed) + 1
+    if not numbers or len(numbers) % width:
+        raise BenchError("the raw file's values do not fill whole points")
+    last = numbers[-len(listed):]
+    found = {}
+    for (name, kind), value in zip(listed, last):
+        node = re.fullmatch(r"v\(([\w.]+)\)", name)
+        if kind == "voltage" and node:
+            found[node[1]] = value
+    if not found:
+        raise BenchError("the raw file holds no node voltage")
+    return found
+
+
 class Column:
-    """The column and the control block in one simulator for reads of two cycles at one supply, temperature and
-    code; each trial changes the sources named in its commands. loads holds the deck lines that hold the bitlines,
-    wlen_load the load of WLEN."""
+    """The column and the control block at one supply, temperature and code, for trials of one read straight after
+    another; each trial changes the sources named in its commands. loads holds the deck lines that hold the
+    bitlines, wlen_load the load of WLEN."""
 
     def __init__(self, setting, name, vdd, temp, code, loads, wlen_load="76f"):
         self.vdd = vdd
-        netlist = "\n".join([
+        self.setting = setting
+        self.name = name
+        self.circuit = [
             COLUMN,
             supplies(vdd, setting.vpre),
             control(vdd, 2, wlen_load=wlen_load),
             loads,
             trim_sources(code, vdd),
-            "* the first read starts with OUT and MIR near their read level, as after a read; from the operating point",
-            "* of a stopped clock they fall 0.5 V when PAE rises and pull the latch's inputs off VPRE",
-            f".ic v(xcolumn.out)={vdd - 0.5:.3f} v(xcolumn.mir)={vdd - 0.5:.3f}",
             "* with the tail and trim units off, nodes of the column float at the operating point, which failed to",
             "* converge at fs in 5 of 10 samples of the split bench without a 1 Tohm shunt on every node (1 pA at 1 V)",
             "* the operating point skips its first direct iteration, which took 600 of its 800 iterations",
             ".option rshunt=1e12 noopiter",
             f".param vdd={vdd}",
             f".temp {temp}",
+        ]
+        netlist = "\n".join([
+            *self.circuit,
+            "* the first read starts with OUT and MIR near their read level, as after a read; from the operating point",
+            "* of a stopped clock they fall 0.5 V when PAE rises and pull the latch's inputs off VPRE",
+            f".ic v(xcolumn.out)={vdd - 0.5:.3f} v(xcolumn.mir)={vdd - 0.5:.3f}",
         ])
         self.simulator = Simulator(setting, name, netlist)
         self.trials = 0
         self.release_mv = math.nan
         self.timing = {}
+        self.states = {}
 
-    def two_reads(self, changes):
-        """(DOUT after the first and after the second read, in volts, and the split at the second SAE, in mV).
-        The level of MIR at the second read's release, less its level at SAE, in mV, is kept in release_mv, and
-        the second read's edges of PRE_N and SAE from the start of the run, in ns, in timing."""
-        self.trials += 1
-        half = self.vdd / 2
-        edges = {"pre_rise": f"v(pre_n)={half} rise=2", "sae_rise": f"v(sae)={half} rise=2"}
-        names = {what: f"{what}_{self.trials}" for what in
-                 ["first", "second", "split", "released", "settled", *edges]}
+    def idle_state(self, changes, free=()):
+        """A simulator that starts from every node where a read with changes made left it, one cycle later, just
+        before CLK rises again, and DOUT after that read. The idle cycle is simulated once for each set of changes
+        and the reads that follow it start from its last point. The nodes named in free, and those inside
+        instances named in free, are left to the operating point, for sources that the next read changes."""
+        count = len(self.states) + 1
+        raw = f"{self.name}_idle_{count}.raw"
         found = self.simulator.run([
             *changes,
-            f"tran 10p {CYCLE + DECIDED + 0.1}n 0 {STEP}n",
-            f"meas tran {names['first']} find v(dout) at={CYCLE - 0.3}n",
-            f"meas tran {names['second']} find v(dout) at={CYCLE + DECIDED}n",
+            f"tran 10p {CYCLE}n 0 {STEP}n",
+            "set filetype=ascii",
+            f"write {raw}",
+            f"meas tran idle_dout_{count} find v(dout) at={CYCLE - 0.3}n",
+            "destroy all",
+        ], [f"idle_dout_{count}"])
+        path = self.setting.folder / raw
+        try:
+            voltages = final_voltages(path.read_text())
+        except OSError:
+            raise BenchError(f"{self.name}: ngspice wrote no {raw}") from None
+        path.unlink()
+        netlist = "\n".join([
+            *self.circuit,
+            "* every node starts where the read before left it after its idle cycle",
+            *(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())
+              if not any(node == name or node.startswith(f"{name}.") for name in free)),
+        ])
+        return Simulator(self.setting, f"{self.name}_after_{count}", netlist), found[f"idle_dout_{count}"]
+
+    def read_after(self, before, changes, free=()):
+        """(DOUT after a read with before made and after the next read with changes made, in volts, and the split
+        at the second SAE, in mV), the next read starting from the idle state of the first. Changes give each
+        source its points from the start of the second read's cycle; free names the nodes that they move, which
+        the idle state leaves free. The level of MIR at the second read's release, less its level at SAE, in mV,
+        is kept in release_mv, and the second read's edges of PRE_N and SAE, ns from the start of the first read's
+        cycle, in timing."""
+        key = (tuple(before), tuple(free))
+        if key not in self.states:
+            self.states[key] = self.idle_state(before, free)
+        simulator, first = self.states[key]
+        self.trials += 1
+        half = self.vdd / 2
+        edges = {"pre_rise": f"v(pre_n)={half} rise=1", "sae_rise": f"v(sae)={half} rise=1"}
+        names = {what: f"{what}_{self.trials}" for what in ["second", "split", "released", "settled", *edges]}
+        found = simulator.run([
+            *changes,
+            f"tran 10p {DECIDED + 0.1}n 0 {STEP}n",
+            f"meas tran {names['second']} find v(dout) at={DECIDED}n",
             "let difference = v(bl) - v(blb)",
             f"meas tran {names['split']} find difference when {edges['sae_rise']}",
             f"meas tran {names['released']} find v(xcolumn.mir) when {edges['pre_rise']}",
@@ -295,17 +360,17 @@ class Column:
             "destroy all",
         ], list(names.values()))
         self.release_mv = (found[names["released"]] - found[names["settled"]]) * 1000
-        self.timing = {what: found[names[what]] * 1e9 for what in edges}
+        self.timing = {what: CYCLE + found[names[what]] * 1e9 for what in edges}
         if self.timing["sae_rise"] > CYCLE + DECIDED - 0.8:
-            raise BenchError(f"{self.simulator.name}: SAE rose at {self.timing['sae_rise']:.3f} ns, too late for DOUT"
+            raise BenchError(f"{self.name}: SAE rose at {self.timing['sae_rise']:.3f} ns, too late for DOUT"
                              f" at {CYCLE + DECIDED} ns")
-        return found[names["first"]], found[names["second"]], found[names["split"]] * 1000
+        return first, found[names["second"]], found[names["split"]] * 1000
 
     def first_edges(self):
         """The first read's rise of PRE_N and of SAE, ns from the start of the run, before any trial."""
         half = self.vdd / 2
         found = self.simulator.run([
-            f"tran 10p {CLOCK_FALL}n 0 {STEP}n",
+            f"tran 10p {DECIDED}n 0 {STEP}n",
             f"meas tran edge_pre when v(pre_n)={half} rise=1",
             f"meas tran edge_sae when v(sae)={half} rise=1",
             "destroy all",
@@ -314,6 +379,8 @@ class Column:
 
     def close(self):
         self.simulator.close()
+        for simulator, _ in self.states.values():
+            simulator.close()
 
     def __enter__(self):
         return self

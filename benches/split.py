@@ -44,15 +44,21 @@ def cells(vdd):
 
 def trial(column, name, polarity, level):
     """Read the cell that stores the opposite bit with a full wordline, then the cell that stores polarity with its
-    row driver's supply at level (a fraction of vdd), so that a weak cell gives a small split at SAE."""
+    row driver's supply at level (a fraction of vdd), so that a weak cell gives a small split at SAE. The first read
+    and its idle cycle, with both row drivers at vdd, serve every trial of a polarity; the weak row's driver, its
+    supply and its wordline start the second read from the operating point at level."""
     vdd = column.vdd
     strong, weak = (1, 0) if polarity == 1 else (0, 1)
-    first, second, split = column.two_reads([
+    first, second, split = column.read_after([
         f"alter @vrow{strong}[dc] = {vdd:.4f}",
-        f"alter @vrow{weak}[dc] = {level * vdd:.4f}",
+        f"alter @vrow{weak}[dc] = {vdd:.4f}",
         change(f"select{strong}", [(ADDRESS, 0)], vdd, level=1),
         change(f"select{weak}", [(ADDRESS, 1)], vdd, level=0),
-    ])
+    ], [
+        f"alter @vrow{weak}[dc] = {level * vdd:.4f}",
+        change(f"select{strong}", [(ADDRESS, 0)], vdd, level=0),
+        change(f"select{weak}", [(ADDRESS, 1)], vdd, level=1),
+    ], free=[f"row{weak}", f"xrow{weak}", f"wl{weak}"])
     if (first > vdd / 2) != (polarity == 0):
         raise BenchError(f"{name}: the strong read before the trial was not decided correctly")
     return Trial((second > vdd / 2) == (polarity == 1), abs(split))

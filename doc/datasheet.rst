@@ -73,8 +73,8 @@ are held near VPRE and DOUT holds the last read.
      - A read in which no wordline rises. The bitlines are released equal, so DOUT gives the sign of each column's
        offset: DOUT = 1 means that the offset is below zero and the code must rise.
 
-After the clock has been stopped, the first read may give no decision for a 0 at 1.08 V and -20 C, and DOUT then
-keeps its last value: between reads no current flows in a column, so the pre-amplifier's output drifts up, and its
+After the clock has been stopped, the first read may give no decision for a 0 at ss, and DOUT then keeps its last
+value: between reads no current flows in a column, so the pre-amplifier's output drifts up, and its
 fall when PAE rises pulls the latch's inputs below their threshold. One read after the clock restarts, whose
 result is thrown away, restores the column's state; in hand runs at ss and at tt, 1.08 V, -20 C, the read that
 followed it decided -40 and +40 mV correctly.

@@ -171,7 +171,9 @@ Sense column
        the release, comes next. The benches start each column from OUT and MIR near their read level. After one
        read from the stopped-clock state, a second read 6 ns later decided -40 and +40 mV correctly at ss and at
        tt, 1.08 V, -20 C (sample 1, by hand), so the datasheet asks for one read, whose result is thrown away,
-       after the clock restarts.
+       after the clock restarts. The first read bench now checks this row at every corner, after a 1 us stop that
+       it simulates: 1 error at ss at each of the four extremes (the read at -40 mV; DOUT keeps 1, or at 1.08 V,
+       -20 C is still at 0.37 V 1.46 ns after SAE), none at tt, ff, sf and fs.
 
 Bitcell, precharge and write
 ----------------------------
@@ -412,6 +414,26 @@ runs on the machine, so the savings are also given as Newton iterations and devi
        first instead of seven over 24 mV, and the first six over 12 mV. An offset run at ss then took 86 to 110 s
        with ten runs on the 8 cores. Against the 10 ps step, the trim search's code moved by one step in 2 of 10
        samples at ss and the other flip points by one interval of their search at most.
+   * - On the macro's 10 ns cycle instead of 6.6 ns, the column benches' trials grew from 10.1 to 13.6 ns of
+       transient: an offset run took 168 s of CPU at tt and 165 s at ss against 141 and 173 s, and a split run
+       130 s at tt against 59 s (sample 1, one run a core; the ss offset run on 6.6 ns had one search more, and the
+       split runs took 19 trials against 11).
+     - The column idles 3.5 ns more in every trial at a largest step of 25 ps: 3.16 s of analysis for one trial of
+       the held deck at ss, 1.08 V, -20 C against 2.26 s for 10.1 ns (ngspice's rusage).
+     - The read before a trial and its idle cycle are simulated once for each decision (each polarity in the split
+       bench), and each trial simulates its own read alone, 3.6 ns, from the last point of that cycle with every
+       node set there by .ic (a device's inner nodes and, in the split bench, the weak row's driver, supply and
+       wordline from the operating point). The flip points, the memory and MIR's distance matched the continuous
+       trials to the digits printed (tt and ss, sample 1), the split bench's least split to 0.4 uV. An offset run
+       then took 86 s at tt and 101 s at ss, a split run 71 s at tt.
+   * - Other ways to win back the 10 ns cycle's time were tried and given up.
+     - A 50 ps largest step (2.21 s for that trial) moved flip points by 0.4 mV at tt and the memory at ss, 1.08 V,
+       -20 C from -0.37 to -0.56 mV; 100 ps with a tighter truncation tolerance (trtol 1) took longer than 25 ps
+       and moved the memory alike. Taking DOUT 1.0 ns after the first read's SAE instead of 3.3 ns after CLK saved
+       nothing at tt and moved the flip point after a 1 at ss, 1.08 V, -20 C by 1.7 mV (memory -2.47 mV): near the
+       flip the latch there takes more than 0.8 ns to decide. ngspice's snsave and snload, which would restart a
+       trial from its own saved state, crashed on resume with the kit's OSDI devices.
+     - The step stays 25 ps and DOUT is taken 3.3 ns after CLK.
    * - The latch sequencing made once for all 16 columns saved no simulation time.
      - With 28 devices less in each latch (3,765 in the macro), the cut took 3,403 Newton iterations in 742 time
        points against 3,073 in 688, so devices times iterations stayed within 1%; which node took the extra time

@@ -200,11 +200,15 @@ class FakeColumn:
         self.flip_mv, self.memory_mv, self.vdd = flip_mv, memory_mv, vdd
         self.release_mv = 7.0
         self.inject = 0.7
+        self.befores = set()
         self.timing = {"pre_rise": offset.CYCLE + 0.6, "sae_rise": offset.CYCLE + 2.0}
 
-    def two_reads(self, changes):
-        first_mv, second_mv = (step * 1000 * offset.COUPLING * self.vdd / 0.5 for step in
-                               (self._level(changes, 0), self._level(changes, 1)))
+    def read_after(self, before, changes):
+        self.befores.add(tuple(before))
+        first_mv, second_mv = (self._level(commands, 0) * 1000 * offset.COUPLING * self.vdd / 0.5
+                               for commands in (before, changes))
+        if self._level(before, 1) or self._level(changes, 1):
+            raise AssertionError("the cycle after each read must inject nothing")
         first = self.vdd if first_mv > self.flip_mv else 0.0
         flip = self.flip_mv - (self.memory_mv if first else 0.0)
         return first, self.vdd if second_mv > flip else 0.0, second_mv
@@ -289,3 +293,62 @@ def test_kick_is_the_split_with_nothing_injected():
     assert offset.kick_mv(rising) == pytest.approx(3.0)
     with pytest.raises(BenchError):
         offset.kick_mv([offset.Trial(False, 1.0, 5.0), offset.Trial(True, 1.2, 5.0)])
+
+
+def test_trials_after_one_decision_share_the_read_before():
+    column = FakeColumn(flip_mv=3.0, memory_mv=0.8)
+    one = offset.flip_search(column, "fake", 1, -12, 12, 6, [])
+    offset.flip_search(column, "fake", 0, one.edge_mv - 1.5, one.edge_mv + 1.5, 3, [], slope=one.slope)
+    assert len(column.befores) == 2
+
+
+RAW = """Title: divider
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(x1.b)\tvoltage
+\t3\tv(n.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t4\ti(v1)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t{a0}
+\t{b0}
+\t5.0e-01
+\t-1.0e-03
+ 1\t1.000000000000000e-09
+\t{a1}
+\t{b1}
+\t6.0e-01
+\t-2.0e-03
+"""
+
+
+def test_final_voltages_take_the_last_point_of_each_node():
+    found = sense_bench.final_voltages(RAW.format(a0=1.2, b0=0.3, a1=1.2, b1=0.9))
+    assert found == {"a": pytest.approx(1.2), "x1.b": pytest.approx(0.9)}
+    falling = sense_bench.final_voltages(RAW.format(a0=1.2, b0=0.9, a1=1.2, b1=0.3))
+    assert falling["x1.b"] == pytest.approx(0.3)
+
+
+def test_final_voltages_fail_on_a_garbled_or_short_file():
+    with pytest.raises(BenchError):
+        sense_bench.final_voltages(RAW.format(a0=1.2, b0="nan volts", a1=1.2, b1=0.9))
+    with pytest.raises(BenchError):
+        sense_bench.final_voltages(RAW.format(a0=1.2, b0=0.3, a1=1.2, b1=0.9).rsplit("\n", 3)[0])
+    with pytest.raises(BenchError):
+        sense_bench.final_voltages(RAW.format(a0=1.2, b0=0.3, a1=1.2, b1=0.9).replace("No. Variables: 5", "No. Variables: 6"))
+    with pytest.raises(BenchError):
+        sense_bench.final_voltages(RAW.format(a0=1.2, b0=0.3, a1=1.2, b1=0.9).split("Values:")[0])
+
+
+def test_final_voltages_read_what_ngspice_writes(tmp_path):
+    setting = Setting(environment(tmp_path))
+    with sense_bench.Simulator(setting, "charged", "v1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\nc1 b 0 1p") as simulator:
+        simulator.run(["tran 10p 20n", "set filetype=ascii", "write charged.raw"], [])
+    found = sense_bench.final_voltages((tmp_path / "charged.raw").read_text())
+    assert found["b"] == pytest.approx(0.9, abs=1e-3)
+    assert found["a"] == pytest.approx(1.2)

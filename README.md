@@ -63,8 +63,9 @@ macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 u
 sense column beside the macro takes 21.4 nA, so the 16 columns take 0.34 uA of it. No current flows in a column
 between reads.
 
-After the clock has been stopped, the first read of a 0 may give no decision at 1.08 V and -20 C; this is open
-(Design failures, Sense column), and the datasheet asks for one read, thrown away, after every restart.
+After the clock has been stopped, the first read of a 0 may give no decision at ss; this is open (Design
+failures, Sense column, and the row first_read_errors in signoff/pending), and the datasheet asks for one read,
+thrown away, after every restart.
 
 ### Sign-off time
 
@@ -100,6 +101,11 @@ split bench 66.5 instead of 43.8, after a 25 ps largest step, an operating point
 iteration, a narrow second flip search and the weakest wordline level tried first had cut them (Design failures,
 Sign-off time). The macro runs took 13 to 14 minutes each on average (words 11); the inverse runs' wall time of 27
 minutes spans the two waves. The drawn configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
+
+Since that run the column benches run the macro's 10 ns cycle, and each trial starts from the idle state that the
+read before it left (Design failures, Sign-off time). Sample 1 by hand, one run a core: an offset run took 86 s of
+CPU at tt and 101 s at ss (141 and 173 s on the 6.6 ns cycle), a split run 71 s at tt and 72 s at ss (59 and
+93 s). The first read bench adds 20 runs of about 20 s each.
 
 ## Getting started
 
@@ -166,18 +172,22 @@ V(BL) > V(BLB)). PAE falls before PRE_N, and no current flows in a column betwee
 replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
 the rising edge of CLK until the self-timed pulse ends, 3.6 ns after it at ss, 1.08 V, 85 C, and CLK must then stay
 low for at least 2.7 ns while the delay chain resets. After the clock has been stopped, the first read of a 0 may give no
-decision at 1.08 V and -20 C (Design failures, Sense column), so one read whose result is thrown away
-follows every restart of the clock.
+decision at ss (Design failures, Sense column), so one read whose result is thrown away follows every restart of
+the clock. The first read bench (benches/first_read.sp) checks that read: with the column and the control block on
+transistors it stops the clock for 1 us after a read of the opposite decision, then reads +40 mV, and again for
+-40 mV, at the four extremes of supply and temperature.
 
 The trim search (rtl/trim_search.sv) is a successive approximation over all columns in five steps, the first trial
 at code 16. It keeps a trial bit while the column reads 1, samples DOUT and changes TRIM and CAL on the falling edge
 of the clock, and flags every column that ends at code 0 or 31. The offset and split benches run it against one
 sense column through ngspice's d_cosim at 27 C and 1.2 V, then hold the code found. Each later search (a flip
 point or a least split) runs its trials in one ngspice process in pipe mode, which changes only the bench's
-sources between trials. In both benches, and in the search, the control block on transistors makes PAE, PRE_N,
-WLEN and SAE from a CLK with a 6.6 ns period, high for 3.9 ns and low for 2.7 ns, so the windows inside a read are
-the macro's at each corner and supply; the split bench's wordlines come from two row drivers on WLEN, each on a
-supply of its own that sets the wordline's level.
+sources between trials. A trial is one read straight after a read that sets the last decision: that read and its
+idle cycle are simulated once for each decision, and every trial starts from the last point of that cycle, each
+node set to its voltage there, in a process of its own. In both benches, and in the search, the control block on
+transistors makes PAE, PRE_N, WLEN and SAE from a CLK with the macro's 10 ns period, high for 4.9 ns, so the windows
+inside a read are the macro's at each corner and supply and the column idles 7 to 8 ns between reads; the split
+bench's wordlines come from two row drivers on WLEN, each on a supply of its own that sets the wordline's level.
 
 ## Documents
 
