@@ -174,6 +174,35 @@ Sense column
        after the clock restarts. The first read bench now checks this row at every corner, after a 1 us stop that
        it simulates: 1 error at ss at each of the four extremes (the read at -40 mV; DOUT keeps 1, or at 1.08 V,
        -20 C is still at 0.37 V 1.46 ns after SAE), none at tt, ff, sf and fs.
+   * - A StrongARM with a PMOS input pair on OUT and MIR directly, reset low, as a first step toward the latch
+       that the first read needs: a read of a 1 at ss, 1.08 V, -20 C was not decided before SAE fell, and the
+       offset bench stopped at its first read on 2 of 10 runs (tt, ss and fs, two samples each).
+     - Reading a 1, OUT rises and turns its own input off, so the MIR-side input alone, with 0.58 V across it at
+       MIR's 0.5 V, charges the latch's nodes, which regenerate only once they pass the NMOS threshold: 0.9 to
+       1.0 ns at ss in hand runs of the latch alone (OUT through 20 kohm and 9 fF, MIR through 3 kohm and 20 fF).
+       PAE fell 0.4 to 0.6 ns after SAE, and OUT and MIR then rose and starved the inputs. The step of the input
+       pair's source when the tail turns on also kicked OUT by 30 to 50 mV.
+     - Not kept. A latch with both an NMOS and a PMOS input pair and its outputs equalized at mid-supply decided
+       in 1.0 to 1.8 ns at ss and left the hold latch's inputs at mid-supply after SAE fell, and was not kept
+       either.
+   * - Double-tail latches on OUT and MIR directly (a PMOS first stage whose drains DA and DB rise from VSS, and an
+       inverter pair that they release) decided every first read after a 1 us stop at ss and tt (first read
+       bench, eight conditions), but took the supply current at tt to 412 to 433 uA against 400 uA, or the
+       decision memory at ss to more than 1 mV.
+     - The first stage needs OUT and MIR for 0.7 to 0.9 ns after SAE at ss, 1.08 V, so PAE had to end one stage of
+       the delay chain later (0.24 ns at tt), which alone cost about 20 uA. Holds of 1 um gated by DA and DB
+       against a 0.3 um latch with a 0.5 um foot decided fastest (memory 0.22 to 0.43 mV at ss on two samples, on the 6.6 ns bench cycle),
+       but fought the latch until the first stage decided: 433 uA. With a 1 um long foot and 0.6 um holds, 421 uA
+       and 1.50 mV of memory at ss (ten samples). With the inverter pair pulled down through NMOS gated by DA and
+       DB, 412 uA and 0.96 mV at ss (ten samples), but a macro transient took 514 s for 31 ns against 276 s.
+       Stopping each column's tail once its latch had decided, with PAE ending with SAE, gave 424 uA and 1.97 mV
+       at ss, 1.08 V, 85 C (four samples). Every such memory is a late decision: near its flip point the latch at
+       ss, 1.08 V decides 0.9 to 1.5 ns after SAE, after DOUT is taken 3.3 ns after CLK; taken 4.4 ns after CLK,
+       the memory of ss sample 5 fell from 0.94 to 0.2 mV.
+     - Not built: the column keeps its coupled latch, and first_read_errors stays open in signoff/pending. A latch
+       that decides within 0.5 ns of SAE near balance at ss, 1.08 V, so that PAE can end where it does, or a
+       saving of 15 to 35 uA elsewhere in the read comes next. A PAE switch of 2 um instead of 4 um, which would
+       take about 5 uA off PAE's line, left the gain bench's figures unchanged at every corner.
 
 Bitcell, precharge and write
 ----------------------------
@@ -358,6 +387,18 @@ Layout
      - Magic's IHP technology leaves 111/0 out of the GDS.
      - scripts/extblock.py adds EXTBlock 0.18 um around each resistor's poly after Magic has written the GDS, and
        fails where it finds no resistor.
+   * - Two compact floorplans of the column drawn for the double-tail latch (above), both clean in DRC and LVS,
+       carried 9.8 and 10.2 fF of wiring on OUT and on MIR against 3 fF, and the extracted output time constant
+       was 0.62 to 0.84 ns against 0.45 ns. BL and BLB carried 4.5 and 4.8 fF (budget 5 fF), PAE 6.7 fF and
+       PRE_N 3.7 fF (budget 8 fF each), in 8.0 um x 85 um.
+     - Extractions with connections cut put about 3.1 fF of OUT's wiring in the pair, the mirror and the channel
+       between them, 2.0 fF in the trim's steering-switch row, 1.3 fF in the OUT-MIR short and its links and 1.7
+       to 3.0 fF in the lane to the latch, which cannot sit beside the drains while the eleven steering-switch gates
+       fill Metal3 between the trim's inverters and the switch row. A Metal5 lane coupled to the trim's gate lanes
+       (OUT 12.7 fF).
+     - Not landed with the latch, which is not built. 3 fF needs another floorplan of the pre-amplifier: the
+       steering switches' gates fed so that a Metal3 passage stays free under the switch row, the OUT-MIR short in
+       the channel between pair and mirror, and the latch's inputs beside the drains.
 
 Sign-off time
 -------------

@@ -221,3 +221,73 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        the last wrong and the first right read is 2.5% or less of the larger least split, the bench's result, for
        at most twelve trials a polarity; it prints that distance as resolution_pct.
      - preamp_tau_ns in signoff/pending; split_resolution_pct row (at most 5%, every corner)
+
+Review of the drawn column and its reset
+----------------------------------------
+
+The landed column was read against its netlists, its design failures and the figures of the sign-off run, and the
+drawn column was simulated in the macro on its extraction (the gain bench at every corner and one access run at ss,
+with column 0's waveforms saved). The column was then read for faults in reads, the first read after a stop, corner
+extremes, held offset and power (R21 to R28). The fix column says what the project has built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With the drawn column extracted, the access bench at ss gives 4.02 ns for DOUT falling, and the split
+       bench at ff 36.9 to 63.1 mV: the coupled latch input follows OUT below the NMOS threshold, and OUT carries
+       9.3 fF of wiring.
+     - serious
+     - Open. Double-tail latches with a PMOS first stage on OUT and MIR were designed and two compact floorplans
+       drawn for them (OUT 9.8 and 10.2 fF of wiring against 3 fF), but no latch met the supply current and the
+       decision memory together (Design failures, Sense column and Layout), so neither landed.
+     - access_ns and min_split_mv rows, which still run the schematic; sense_column_layout in signoff/pending
+   * - R22
+     - The held offset is OUT - MIR at the release, passed on by the coupling capacitors, and moves with supply
+       and temperature.
+     - serious
+     - Open, with R21's latch.
+     - offset_trimmed_mv and memory_mv rows
+   * - R23
+     - After a stopped clock the coupled latch inputs fall below threshold and the first read gives no decision.
+     - fatal
+     - The check is built: the first read bench stops the clock for 1 us and then reads +40 and -40 mV, each after
+       the opposite decision, at the four extremes of supply and temperature. The fix waits for R21's latch; the
+       double-tail latches decided every such read at ss and tt.
+     - first_read_errors row (every corner), open in signoff/pending
+   * - R24
+     - The column benches idled 4 to 5 ns between reads instead of the macro's 7 to 8 ns.
+     - serious
+     - Built: the offset and split benches and the trim search run the macro's 10 ns cycle, CLK high 4.9 ns. Each
+       trial starts from the idle state that the read before it left, so an offset run costs about what it did on
+       the 6.6 ns cycle.
+     - offset, memory, release and split rows
+   * - R25
+     - A 2 uA keeper in each column adds 32 uA of supply current and raises standby from 6.2 to about 131 nA a bit.
+     - serious
+     - None built, as the review advised: no keeper.
+     - supply_ua row
+   * - R26
+     - A tail switched below its current source forms its 2 um channel about 1 ns after PAE and pumps VBN.
+     - serious if adopted
+     - Not adopted: the PAE switch stays above the tail.
+     - offset and access rows
+   * - R27
+     - The drawn column adds 14.8 fF to BL, 20.2 fF to PAE and unequal wiring to the latch inputs, and the
+       extracted macro draws 500.5 uA at tt.
+     - serious
+     - Open, with R21. The compact floorplans met the bitline (4.5 and 4.8 fF), PAE (6.7 fF) and PRE_N (3.7 fF)
+       budgets, but not OUT and MIR.
+     - sense_column_layout in signoff/pending
+   * - R28
+     - A read swings the bitline and OUT fully before the wordline and PAE fall.
+     - serious
+     - Open. Stopping each column's tail once its latch had decided was tried with the double-tail latch and saved
+       less than the later PAE end that latch needed.
+     - supply_ua row
