@@ -91,6 +91,38 @@ schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and th
 41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's figures are
 still from their schematics; the drawn column's own figures are in the README.
 
+The wiring bench of the drawn column's configuration sums Magic's wiring capacitors of the extracted column by net
+(scripts/wiring.py). Every budget below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Net
+     - Wiring (fF)
+     - Budget (fF)
+   * - OUT
+     - 9.34
+     - 3
+   * - MIR
+     - 10.61
+     - 3, and within 0.3 of OUT
+   * - BL
+     - 14.8
+     - 5
+   * - BLB
+     - 13.6
+     - 5
+   * - PAE
+     - 20.2
+     - 8
+   * - PRE_N
+     - 12.9
+     - 8
+   * - SAE
+     - 2.59
+     -
+
 In standby (clock stopped) the leakage bench at ff, 85 C gave 6.22 nA a bit for the whole macro, 1.59 uA in all, in
 the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the
 array's 256 cells take about 0.54 uA and the periphery the rest, about 1.05 uA; one sense column on supplies of its

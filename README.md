@@ -156,7 +156,9 @@ steering switches in one row under them with the latch's capacitors above it, th
 bars of the tail's length with dummies at both ends, and every port labelled on metal
 (doc/plots/sense_column_layout.png). The bias block is 42.7 um x 41.2 um, set by its 2.4 pF capacitor, with the
 diode and the resistor under the capacitor's bottom plate. signoff/sense_column.toml holds both to DRC, LVS and the
-gain row. The line buffer's benches still simulate the column's schematic: the drawn column's output time
+gain row, and the column to its wiring budgets: its wiring bench runs scripts/wiring.py, which sums Magic's wiring
+capacitors of the extracted column by net. OUT carries 9.34 fF and MIR 10.61 fF against 3 fF each, BL 14.8 fF and
+BLB 13.6 fF against 5 fF, PAE 20.2 fF and PRE_N 12.9 fF against 8 fF, all open. The line buffer's benches still simulate the column's schematic: the drawn column's output time
 constant is 0.64 to 0.86 ns against 0.45 ns, and its 116 extracted devices against 92 would lengthen every macro
 run.
 
