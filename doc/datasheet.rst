@@ -78,6 +78,9 @@ value: between reads no current flows in a column, so the pre-amplifier's output
 fall when PAE rises pulls the latch's inputs below their threshold. One read after the clock restarts, whose
 result is thrown away, restores the column's state; in hand runs at ss and at tt, 1.08 V, -20 C, the read that
 followed it decided -40 and +40 mV correctly.
+The first read bench, which stops the clock for 1 us after a read of the opposite decision, found one such read
+at ss at each of the four extremes of supply and temperature and none at tt, ff, sf and fs, in the sign-off run
+named in the README.
 
 The trim code is found by the successive-approximation search of rtl/trim_search.sv, which runs five calibration
 cycles with the first trial at code 16 and keeps a trial bit while its column reads 1. It samples DOUT and changes

@@ -27,9 +27,9 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
-benches, which took 51 minutes of wall time on 8 cores (3,078 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+benches, which took 69 minutes of wall time on 8 cores (4,138 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The offset and split
-benches drive the sense column from the control block on transistors. The sense column and the bias block are
+benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column and the bias block are
 drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to their
 schematics, and the list of open items says so.
 
@@ -39,22 +39,23 @@ schematics, and the list of open items says so.
 | Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
 | Read access, clock edge to DOUT | at most 3.5 ns | 2.98 ns | ss | met |
-| Minimum split read correctly after trim | at most 40 mV | 34.6 mV | ff, sample 2 | met |
-| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.36 mV | fs, sample 5 (1 of 50 beyond 6 mV) | open (signoff/pending) |
-| Sense offset before trim, 27 C, 1.2 V | printed | 9.84 mV | 50 samples, from 0.20 mV | printed |
+| Minimum split read correctly after trim | at most 40 mV | 38.5 mV | ff, sample 2 | met |
+| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.80 mV | fs, sample 5 (1 of 50 beyond 6 mV) | open (signoff/pending) |
+| Sense offset before trim, 27 C, 1.2 V | printed | 9.46 mV | 50 samples, from 0.20 mV | printed |
 | Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
 | Supply current, continuous reads at 100 MHz | at most 400 uA | 387.7 uA | tt | met |
 | Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 6.22 nA | ff | missed (stretch) |
-| Readable split (stretch) | at most 25 mV | 34.6 mV | ff, sample 2 | missed (stretch) |
+| Readable split (stretch) | at most 25 mV | 38.5 mV | ff, sample 2 | missed (stretch) |
 
 The project holds more rows of its own, which the sign-off run prints: decoder addressing at every corner, the
 order of the control sequence, wordline to SAE at ss (1.07 ns), writes from the opposite stored bit, write and
 restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met),
 the pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open),
-the decision memory (0.97 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
-(49.1 mV at fs, sample 2, against 50 mV, met) and the split bench's resolution (2.47% at ss, sample 7, against 5%,
-met). The project's goal for the supply current, 320 uA, is open at 387.7 uA. The drawn column's own
+the decision memory (0.76 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
+(48.4 mV at fs, sample 2, against 50 mV, met), the split bench's resolution (2.48% at tt, sample 7, against 5%,
+met) and the first read after a 1 us stop (1 error at ss at each of the four extremes, none at the other corners:
+open). The project's goal for the supply current, 320 uA, is open at 387.7 uA. The drawn column's own
 configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and its gain row (18.30 dB at
 sf on the extracted column) with the bias block drawn too.
 
@@ -73,39 +74,36 @@ The sign-off run must fit in CI's 120 minutes, and the architecture budgets 60 m
 aiming at 45 (Line buffer architecture, Verification).
 The table gives each bench's runs, the sum of their run times (each run has a core of its own, so this stands for
 CPU time) and the wall time from its first start to its last end, as `.ci/run` printed them with
-`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 273 summed minutes
-and 44 minutes of wall time.
+`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 342.8 summed minutes
+and 51 minutes of wall time.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| offset | 50 | 90.9 | 12.7 |
-| inverse | 5 | 69.2 | 27.2 |
-| checkerboard | 5 | 66.9 | 14.6 |
-| split | 50 | 66.5 | 13.6 |
-| access | 5 | 18.5 | 5.3 |
-| words | 1 | 11.0 | 11.0 |
-| current | 1 | 4.8 | 4.8 |
-| decoder | 5 | 4.3 | 1.7 |
-| control | 5 | 3.6 | 1.4 |
-| trim_dnl | 50 | 2.4 | 0.5 |
-| leakage | 1 | 2.0 | 2.0 |
-| snm | 201 | 1.8 | 2.6 |
-| trim_sign | 5 | 0.6 | 0.3 |
-| write | 5 | 0.2 | 0.1 |
-| gain | 5 | 0.1 | 0.1 |
-| all | 394 | 342.8 | |
+| inverse | 5 | 105.4 | 40.8 |
+| checkerboard | 5 | 100.2 | 22.5 |
+| offset | 50 | 88.0 | 13.6 |
+| split | 50 | 64.8 | 14.8 |
+| access | 5 | 29.0 | 9.4 |
+| words | 1 | 18.8 | 18.8 |
+| current | 1 | 7.4 | 7.4 |
+| decoder | 5 | 5.8 | 1.8 |
+| first_read | 20 | 5.1 | 0.9 |
+| control | 5 | 4.7 | 1.5 |
+| trim_dnl | 50 | 3.3 | 0.7 |
+| leakage | 1 | 2.8 | 2.8 |
+| snm | 201 | 2.5 | 3.2 |
+| trim_sign | 5 | 0.9 | 0.3 |
+| write | 5 | 0.3 | 0.2 |
+| gain | 5 | 0.2 | 0.1 |
+| all | 414 | 439.1 | |
 
-The column benches now run the control block's 108 devices beside the column in every trial, with a 6.6 ns bench
-cycle that the clock's 2.7 ns low time needs: the offset bench took 90.9 summed minutes instead of 67.8 and the
-split bench 66.5 instead of 43.8, after a 25 ps largest step, an operating point without its first direct
-iteration, a narrow second flip search and the weakest wordline level tried first had cut them (Design failures,
-Sign-off time). The macro runs took 13 to 14 minutes each on average (words 11); the inverse runs' wall time of 27
-minutes spans the two waves. The drawn configuration (DRC, LVS, extraction, the gain bench and the layout fault) took under a minute.
-
-Since that run the column benches run the macro's 10 ns cycle, and each trial starts from the idle state that the
-read before it left (Design failures, Sign-off time). Sample 1 by hand, one run a core: an offset run took 86 s of
-CPU at tt and 101 s at ss (141 and 173 s on the 6.6 ns cycle), a split run 71 s at tt and 72 s at ss (59 and
-93 s). The first read bench adds 20 runs of about 20 s each.
+The run took 69 minutes against the 60-minute budget, which is missed. Its macro decks are the ones of the release
+before, which took 51 minutes, yet each macro bench took about 1.5 times its summed time then (the inverse runs
+105.4 minutes against 69.2), and the words run, which starts last, ended the run; the column benches, whose trials
+by hand on this machine cost about 40% less than on the 6.6 ns cycle, took about what they took before. The macro
+pattern runs, 19 to 21 minutes each on average, set the run's length. The column benches run the macro's 10 ns cycle, and
+each trial starts from the idle state that the read before it left (Design failures, Sign-off time). The drawn
+configuration (DRC, LVS, extraction, the gain and wiring benches and the layout fault) took under a minute.
 
 ## Getting started
 
