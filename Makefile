@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all setup netlists rtl test pytest signoff pending read plots clean layout
 
-MACRO_BENCHES := checkerboard inverse words access current leakage
+MACRO_BENCHES := checkerboard inverse words access current leakage calibration
 
 all: netlists netlist/array.spice netlist/line_buffer.spice $(MACRO_BENCHES:%=benches/%.sp) rtl
 
@@ -43,7 +43,7 @@ build/layout/bias.gds: layout/bias.tcl layout/draw.tcl scripts/extblock.py build
 	@test -f $@ || { grep -i error build/layout/bias.log; exit 1; }
 	$(PYTHON) scripts/extblock.py $@ || { rm -f $@; exit 1; }
 
-rtl: build/rtl/trim_search.vvp build/rtl/trim_search_1.vvp
+rtl: build/rtl/trim_search.vvp build/rtl/trim_search_1.vvp build/rtl/trim_search_ports.vvp
 
 build/rtl/trim_search.vvp: rtl/trim_search.sv
 	@mkdir -p build/rtl
@@ -53,6 +53,11 @@ build/rtl/trim_search.vvp: rtl/trim_search.sv
 build/rtl/trim_search_1.vvp: rtl/trim_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Ptrim_search.COLUMNS=1 -o $@ $<
+
+# the search with a port for each column's code, for the macro's calibration bench
+build/rtl/trim_search_ports.vvp: rtl/trim_search.sv benches/trim_search_ports.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s trim_search_ports -o $@ $^
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy

@@ -292,13 +292,7 @@ class Column:
             f".param vdd={vdd}",
             f".temp {temp}",
         ]
-        netlist = "\n".join([
-            *self.circuit,
-            "* the first read starts with OUT and MIR near their read level, as after a read; from the operating point",
-            "* of a stopped clock they fall 0.5 V when PAE rises and pull the latch's inputs off VPRE",
-            f".ic v(xcolumn.out)={vdd - 0.5:.3f} v(xcolumn.mir)={vdd - 0.5:.3f}",
-        ])
-        self.simulator = Simulator(setting, name, netlist)
+        self.simulator = Simulator(setting, name, "\n".join(self.circuit))
         self.trials = 0
         self.release_mv = math.nan
         self.timing = {}

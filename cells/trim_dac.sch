@@ -297,7 +297,7 @@ N 2560 480 2560 560 {lab=VSS}
 N 2480 150 2480 165 {lab=U4}
 N 2480 165 2480 180 {lab=U4}
 N 3020 90 3020 -160 {lab=MIR}
-N 2980 120 2960 120 {lab=PAE}
+N 2980 120 2960 120 {lab=VDD}
 N 3020 120 3100 120 {lab=VSS}
 N 2980 210 2960 210 {lab=VBN}
 N 3020 210 3100 210 {lab=VSS}
@@ -461,7 +461,7 @@ C {lab_wire.sym} 2480 345 0 0 {name=l60 lab=S4B}
 C {lab_wire.sym} 2480 435 0 0 {name=l61 lab=S4C}
 C {lab_wire.sym} 2480 165 0 0 {name=l62 lab=U4}
 C {lab_pin.sym} 2420 520 0 0 {name=l63 lab=VBN}
-C {lab_pin.sym} 2960 120 0 0 {name=l64 lab=PAE}
+C {lab_pin.sym} 2960 120 0 0 {name=l64 lab=VDD}
 C {lab_wire.sym} 3020 255 0 0 {name=l65 lab=S5A}
 C {lab_wire.sym} 3020 345 0 0 {name=l66 lab=S5B}
 C {lab_wire.sym} 3020 435 0 0 {name=l67 lab=S5C}
@@ -479,5 +479,7 @@ above the slices as in the tail} 100 130 0 0 0.2 0.2 {}
 T {a unit is four 0.2 um by 2 um slices
 in series, the tail's length,
 1.6 um2 for 2.5% sigma} 100 220 0 0 0.2 0.2 {}
-T {fixed unit on MIR, on with the tail} 3120 110 0 0 0.2 0.2 {}
+T {fixed unit on MIR, always on, so that
+MIR and OUT rest near their read level
+between reads however long the clock stops} 3120 110 0 0 0.2 0.2 {}
 T {bit 5} 2960 -250 0 0 0.2 0.2 {}

@@ -46,9 +46,10 @@ Ports
 Operation
 ---------
 
-Between cycles the bitlines are held at VPRE and equalized, the pre-amplifier's tail, trim slices and latch are
-off, so no current flows in a column, the pre-amplifier's output is shorted to its mirror node, the latch's inputs
-are held near VPRE and DOUT holds the last read.
+Between cycles the bitlines are held at VPRE and equalized, the pre-amplifier's tail, its steered trim slices and
+the latch are off, the pre-amplifier's output is shorted to its mirror node, the latch's inputs are held near VPRE
+and DOUT holds the last read. Only the trim's fixed unit conducts, about 0.28 uA a column, and holds the output and
+mirror node near their read level however long the clock stops.
 
 .. list-table::
    :header-rows: 1
@@ -73,18 +74,17 @@ are held near VPRE and DOUT holds the last read.
      - A read in which no wordline rises. The bitlines are released equal, so DOUT gives the sign of each column's
        offset: DOUT = 1 means that the offset is below zero and the code must rise.
 
-After the clock has been stopped, the first read may give no decision for a 0 at ss, and DOUT then keeps its last
-value: between reads no current flows in a column, so the pre-amplifier's output drifts up, and its
-fall when PAE rises pulls the latch's inputs below their threshold. One read after the clock restarts, whose
-result is thrown away, restores the column's state; in hand runs at ss and at tt, 1.08 V, -20 C, the read that
-followed it decided -40 and +40 mV correctly.
-The first read bench, which stops the clock for 1 us after a read of the opposite decision, found one such read
-at ss at each of the four extremes of supply and temperature and none at tt, ff, sf and fs, in the sign-off run
-named in the README.
+The first read after the clock has been stopped decides like any other, and no read needs to be thrown away after
+a restart. The first read bench, which stops the clock for 1 us after a read of the opposite decision and then
+reads +40 and -40 mV, found no error at any corner and extreme of supply and temperature in the sign-off run named
+in the README.
 
 The trim code is found by the successive-approximation search of rtl/trim_search.sv, which runs five calibration
 cycles with the first trial at code 16 and keeps a trial bit while its column reads 1. It samples DOUT and changes
-TRIM and CAL on the falling edge of CLK, and flags every column that ends at code 0 or 31.
+TRIM and CAL on the falling edge of CLK, and flags every column that ends at code 0 or 31. The search may follow the
+first read after a stopped clock: the calibration bench, which runs it on the macro after a read of stored data
+straight after a stop and again after a read with the columns settled, found the same code in every column at 27 C and
+1.2 V at each process corner.
 
 Results
 -------
@@ -108,16 +108,16 @@ The wiring bench of the drawn column's configuration sums Magic's wiring capacit
      - 9.34
      - 3
    * - MIR
-     - 10.61
+     - 10.40
      - 3, and within 0.3 of OUT
    * - BL
      - 14.8
      - 5
    * - BLB
-     - 13.6
+     - 12.5
      - 5
    * - PAE
-     - 20.2
+     - 11.7
      - 8
    * - PRE_N
      - 12.9
@@ -126,7 +126,7 @@ The wiring bench of the drawn column's configuration sums Magic's wiring capacit
      - 2.59
      -
 
-In standby (clock stopped) the leakage bench at ff, 85 C gave 6.22 nA a bit for the whole macro, 1.59 uA in all, in
+In standby (clock stopped) the leakage bench at ff, 85 C gave 28.7 nA a bit for the whole macro, 7.35 uA in all, in
 the sign-off run named in the README. One cell beside the macro on supplies of its own took 2.10 nA, so the
-array's 256 cells take about 0.54 uA and the periphery the rest, about 1.05 uA; one sense column on supplies of its
-own took 21.4 nA, so the 16 sense columns take 0.34 uA of the periphery's share.
+array's 256 cells take about 0.54 uA and the periphery the rest, about 6.81 uA; one sense column on supplies of its
+own took 357 nA, most of it its fixed trim unit, so the 16 sense columns take 5.72 uA of the periphery's share.

@@ -167,13 +167,10 @@ Sense column
        offset of ss sample 3 rose from 2.07 to 13.2 mV, since a strong hold stores OUT - MIR from the middle of its
        fall (about -50 mV at the release), which changes with supply and which the trim found at 1.2 V does not
        cancel; a hold released 0.1 ns after PRE_N by a delay decided, but at 0.2 ns and more it loses the split.
-       Restoring only the common mode of the latch's inputs, or bringing OUT and MIR near their read level before
-       the release, comes next. The benches start each column from OUT and MIR near their read level. After one
-       read from the stopped-clock state, a second read 6 ns later decided -40 and +40 mV correctly at ss and at
-       tt, 1.08 V, -20 C (sample 1, by hand), so the datasheet asks for one read, whose result is thrown away,
-       after the clock restarts. The first read bench now checks this row at every corner, after a 1 us stop that
-       it simulates: 1 error at ss at each of the four extremes (the read at -40 mV; DOUT keeps 1, or at 1.08 V,
-       -20 C is still at 0.37 V 1.46 ns after SAE), none at tt, ff, sf and fs.
+       The first read bench, after a 1 us stop that it simulates, found 1 error at ss at each of the four
+       extremes (the read at -40 mV; DOUT keeps 1, or at 1.08 V, -20 C is still at 0.37 V 1.46 ns after SAE) and
+       none at tt, ff, sf and fs. Mended later by holding OUT and MIR near their read level between reads (the
+       trim search entry below), after which the bench found no error at any corner.
    * - A StrongARM with a PMOS input pair on OUT and MIR directly, reset low, as a first step toward the latch
        that the first read needs: a read of a 1 at ss, 1.08 V, -20 C was not decided before SAE fell, and the
        offset bench stopped at its first read on 2 of 10 runs (tt, ss and fs, two samples each).
@@ -199,10 +196,29 @@ Sense column
        at ss, 1.08 V, 85 C (four samples). Every such memory is a late decision: near its flip point the latch at
        ss, 1.08 V decides 0.9 to 1.5 ns after SAE, after DOUT is taken 3.3 ns after CLK; taken 4.4 ns after CLK,
        the memory of ss sample 5 fell from 0.94 to 0.2 mV.
-     - Not built: the column keeps its coupled latch, and first_read_errors stays open in signoff/pending. A latch
-       that decides within 0.5 ns of SAE near balance at ss, 1.08 V, so that PAE can end where it does, or a
-       saving of 15 to 35 uA elsewhere in the read comes next. A PAE switch of 2 um instead of 4 um, which would
-       take about 5 uA off PAE's line, left the gain bench's figures unchanged at every corner.
+     - Not built: the column keeps its coupled latch, and the first read was mended at the column's idle state
+       instead (the trim search entry below). A PAE switch of 2 um instead of 4 um, which would take about 5 uA
+       off PAE's line, left the gain bench's figures unchanged at every corner.
+
+   * - The trim search on the macro at ss, 27 C, 1.2 V, started after a read of row 0 straight after a stopped
+       clock, ended at code 16 in the eight columns whose cell in row 0 held 1 and at code 10 in the others; after
+       a settled read every column ended at 10 (calibration bench on the column of the release before, by hand).
+     - With no current in a column between reads, OUT and MIR stood at 1.18 V at the stopped clock, at 1.01 V one
+       read later and at 0.98 V two reads later, so their fall when PAE rose, and with it the fall of the weakly
+       held latch inputs, depended on the history. In the first trial after the read of a 1 the inputs sat at 0.54
+       and 0.56 V at SAE, against 0.57 and 0.59 V after two reads, at the input pair's threshold, so the latch did
+       not decide before SAE fell and DOUT kept its 1; the read after the stop gave no decision for a 0 at all
+       (one column with 16 cells and the control block on transistors, hand runs at ss, 27 C, 1.2 V).
+     - The trim's fixed unit on MIR is no longer switched by PAE. Its 0.28 uA holds OUT and MIR at 0.87 to 0.93 V
+       between reads at that corner, whatever the idle time, and the inputs then sit at 0.61 and 0.64 V at SAE.
+       The calibration bench gave no differing code at ss, and the first read bench no error at any corner. On
+       ten samples the worst held offset at fs went from 8.80 to 8.37 mV and at ss from 3.97 to 3.98 mV, the
+       memory stayed under 0.6 mV, MIR's distance at the release at fs went from 48.4 to 49.0 mV, the least split
+       at ff from 38.5 to 36.9 mV, and the supply current at tt from 387.7 to 390.9 uA (offset, split and current
+       benches by hand). Tried
+       first and not kept: latch input devices of 1.4 um x 0.4 um, whose threshold lies lower at that length, cut
+       the first read bench's errors from 4 to 1 (ss, 1.08 V, 85 C) but raised the output time constant at ff
+       from 0.473 to 0.493 ns.
 
 Bitcell, precharge and write
 ----------------------------
@@ -306,6 +322,13 @@ Benches and tools
      - The kit's xschemrc reads the kit's name from the environment, where another kit was set, and stopped.
      - The project's xschemrc sets the kit's name before it reads the kit's file, and the Makefile fails on a
        netlist with a missing child.
+   * - The macro's calibration bench with the 16-column search in d_cosim had covered 0.3 ns of its transient
+       after 7 minutes.
+     - ngspice's d_cosim with Icarus stalls on a port wider than 32 bits (a search of up to 6 columns ran, one of 7
+       did not), and the search's TRIM is 80 bits wide. ngspice also cuts trtol from 7 to 1 wherever an XSPICE
+       device stands.
+     - The bench runs the search through a wrapper (benches/trim_search_ports.sv) that gives each column's code a
+       port of its own, and sets xtrtol to the other macro benches' 7: 6.5 minutes at ss on a loaded machine.
    * - The trim search took two decisions on every clock edge.
      - An adc_bridge with different low and high thresholds passes through an unknown state, so each edge of the
        clock was seen twice.

@@ -126,8 +126,8 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
        temperature.
      - serious
      - Built: each unit is four 0.2 um x 2 um slices in series, the length of the tail and of the IBIAS reference, fed
-       from VBN and switched off above the slices by PAE, as the tail is. No current flows in a column between reads:
-       the leakage bench's standby column takes 21 nA at ff, against 4.2 uA of trim current before.
+       from VBN and switched off above the slices by PAE, as the tail is. Between reads a column draws only its
+       fixed unit (R29), against 4.2 uA of trim current before.
      - leakage bench (column_standby_na, cell_leakage_pa), trim_dnl and offset rows
    * - R10
      - The offset and split benches drive PAE, PRE_N, SAE and the wordline from ideal sources with one timing at
@@ -178,13 +178,12 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - With no column current between reads, OUT and MIR drift toward VDD, and the reset opens 0.15 to 0.2 ns after
        the tail turns on, before they reach their read level.
      - fatal
-     - Built: between reads OUT and MIR keep the level at which the last read left them, so the tail and mirror bring
-       them to their read level before the release; the offset bench prints MIR's distance from its read level at the
-       release. With the control block on transistors in the bench the tail's surge at PAE left MIR 51 mV off at
-       fs, 1.32 V, 85 C, and PAE's driver is now slow, so the tails' switches open gradually. From the operating
-       point of a stopped clock OUT and MIR start 0.5 V higher, and the first read of a 0 then gives no decision at
-       ss and at tt, -20 C: open, with one read thrown away after a restart in the datasheet.
-     - release_mv row (at most 50 mV, ten samples, every corner); first_read_after_stop in signoff/pending
+     - Built: between reads the trim's fixed unit holds OUT and MIR a few hundred millivolts above their read level,
+       whatever the idle time (R29), so the tail and mirror bring them to their read level before the release; the
+       offset bench prints MIR's distance from its read level at the release. With the control block on transistors
+       in the bench the tail's surge at PAE left MIR 51 mV off at fs, 1.32 V, 85 C, and PAE's driver is now slow, so
+       the tails' switches open gradually.
+     - release_mv row (at most 50 mV, ten samples, every corner); first_read_errors row
    * - R17
      - Magic's netlist can carry one device a finger, so the drawn column could add a quarter to the macro's
        devices, and the plan's benches summed to more than its CPU budget.
@@ -228,7 +227,8 @@ Review of the drawn column and its reset
 The landed column was read against its netlists, its design failures and the figures of the sign-off run, and the
 drawn column was simulated in the macro on its extraction (the gain bench at every corner and one access run at ss,
 with column 0's waveforms saved). The column was then read for faults in reads, the first read after a stop, corner
-extremes, held offset and power (R21 to R28). The fix column says what the project has built so far.
+extremes, held offset and power (R21 to R28). R29 was found later, in a run of the trim search on the macro. The
+fix column says what the project has built so far.
 
 .. list-table::
    :header-rows: 1
@@ -257,10 +257,10 @@ extremes, held offset and power (R21 to R28). The fix column says what the proje
    * - R23
      - After a stopped clock the coupled latch inputs fall below threshold and the first read gives no decision.
      - fatal
-     - The check is built: the first read bench stops the clock for 1 us and then reads +40 and -40 mV, each after
-       the opposite decision, at the four extremes of supply and temperature. The fix waits for R21's latch; the
-       double-tail latches decided every such read at ss and tt.
-     - first_read_errors row (every corner), open in signoff/pending
+     - Built with the coupled latch: the trim's fixed unit stays on between reads, so OUT and MIR start every read
+       from about the same level (R29). The first read bench stops the clock for 1 us and then reads +40 and -40 mV,
+       each after the opposite decision, at the four extremes of supply and temperature.
+     - first_read_errors row (every corner)
    * - R24
      - The column benches idled 4 to 5 ns between reads instead of the macro's 7 to 8 ns.
      - serious
@@ -271,7 +271,7 @@ extremes, held offset and power (R21 to R28). The fix column says what the proje
    * - R25
      - A 2 uA keeper in each column adds 32 uA of supply current and raises standby from 6.2 to about 131 nA a bit.
      - serious
-     - None built, as the review advised: no keeper.
+     - No keeper tail. The trim's fixed unit, 0.28 uA on MIR, stays on between reads instead (R29).
      - supply_ua row
    * - R26
      - A tail switched below its current source forms its 2 um channel about 1 ns after PAE and pumps VBN.
@@ -291,3 +291,9 @@ extremes, held offset and power (R21 to R28). The fix column says what the proje
      - Open. Stopping each column's tail once its latch had decided was tried with the double-tail latch and saved
        less than the later PAE end that latch needed.
      - supply_ua row
+   * - R29
+     - Started after a read from a stopped clock, the trim search kept bit 4 in every column whose cell held 1: OUT
+       and MIR idled near VDD and the latch inputs fell to threshold.
+     - serious
+     - The trim's fixed unit stays on between reads.
+     - calibration_code_errors row

@@ -534,15 +534,15 @@ foreach {net k slot} {T2_N 1 0 T4_N 2 1 T1_N 5 0 T0_N 6 1 T3_N 9 0} {
     wire steer $net [chain $k] low,$slot up,$slot
 }
 
-# the switches, gates down to their stacks at join
+# the switches, gates down to their stacks at join, the fixed unit's on to the VDD rail
 set edge [expr {$y + 1.3}]
 set join [expr {$y + 0.76}]
 device switches nmos {*}[fingers $trim MS2 MR2 MS4 MR4 MS1 MR1 MS0 MR0 MS3 MR3 MR5] 11 [expr {$first - 0.15}] $edge down \
-    {OUT G2 MIR G4 OUT G1 MIR G0 OUT G3 MIR U5} {T2 T2_N T4_N T4 T1 T1_N T0_N T0 T3 T3_N PAE}
+    {OUT G2 MIR G4 OUT G1 MIR G0 OUT G3 MIR U5} {T2 T2_N T4_N T4 T1 T1_N T0_N T0 T3 T3_N VDD}
 foreach t [lsearch -all -inline -index 4 $terminals(switches) g] {
     lassign $t net x yc
-    vwire m1 $x $yc [expr {$join - 0.15}] 0.3
-    stack $x $join 1 [expr {$net eq "PAE" ? 4 : 3}]
+    vwire m1 $x $yc [expr {$net eq "VDD" ? $y : $join - 0.15}] 0.3
+    if {$net ne "VDD"} { stack $x $join 1 3 }
 }
 foreach {net k slot} {T2 0 gate,0 T2_N 1 up,0 T4_N 2 up,1 T4 3 gate,0 T1 4 gate,1 T1_N 5 up,0 T0_N 6 up,1 T0 7 gate,0 T3 8 gate,1 T3_N 9 up,0} {
     link [chain $k] [dict get $bands steer $slot] $join
@@ -812,15 +812,14 @@ select clear
 vwire m4 0.4 0 $height 0.4
 vwire m4 [expr {$width - 0.4}] 0 $height 0.4
 
-# VPRE steps aside past the trim's gate pins; PAE turns to the gate of the unit slice's switch
+# VPRE steps aside past the trim's gate pins
 lassign [at_part precharge VPRE] x top
 lassign [at_part sense_latch VPRE] - low
 route m4 [list $x $top $x $edge 1.37 $edge 1.37 $turn $x $turn $x $low]
 lassign [at_part precharge PRE_N] x top
 lassign [at_part sense_latch PRE_N] - low
 vwire m4 $x $low $top
-set x $lane(PAE)
-route m4 [list $x $pae_top $x $edge [chain 10] $edge [chain 10] $join]
+vwire m4 $lane(PAE) [dict get $bands tail gate,0] $pae_top
 vwire m4 $lane(VBN) [dict get $bands tail gate,0] $vbn_top
 foreach {net y0} [list BL $bl_g BLB $blb_g] {
     set x $lane($net)

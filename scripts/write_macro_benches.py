@@ -41,8 +41,10 @@ def transient(stop):
     return ["", ".option noopiter", f".tran 100p {stop:g}n"]
 
 
-def fixture(cycles, clocked=True):
-    """The macro with every pin driven through 50 ohm with 100 ps edges, and 10 fF on every DOUT."""
+def fixture(cycles, clocked=True, search=False):
+    """The macro with every pin driven through 50 ohm with 100 ps edges, and 10 fF on every DOUT. With search, the
+    trim search of rtl/trim_search.sv drives CAL and TRIM and reads DOUT through d_cosim, and each DOUT also drives
+    an inverter of the kit's cells; the cycles with cal start it at the falling edge before the first of them."""
     operations = list(cycles)
     lines = [".include netlist/line_buffer.spice", "",
              "* supplies",
@@ -65,23 +67,60 @@ def fixture(cycles, clocked=True):
     for bit in range(4):
         lines.append(f"va{bit} a{bit}_source 0 " + pwl([op[1] >> bit & 1 for op in operations]))
     lines.append("vwe we_source 0 " + pwl([int(op[0] == "write") for op in operations]))
-    lines.append("vcal cal_source 0 " + pwl([int(op[0] == "cal") for op in operations]))
+    if not search:
+        lines.append("vcal cal_source 0 " + pwl([int(op[0] == "cal") for op in operations]))
     for column in range(COLUMNS):
         lines.append(f"vdin{column} din{column}_source 0 " + pwl([op[2][column] if op[0] == "write" else 0 for op in operations]))
     for name in ["a0", "a1", "a2", "a3", "we", "cal", *(f"din{c}" for c in range(COLUMNS))]:
         lines.append(f"r{name} {name}_source {name} 50")
-    lines += ["", f"* trim at code {TRIM_CODE}, balanced"]
-    for column in range(COLUMNS):
-        for bit in range(5):
-            level = "{vdd}" if TRIM_CODE >> bit & 1 else "0"
-            lines.append(f"vtrim{column}_{bit} trim{column}_{bit}_source 0 {level}")
-            lines.append(f"rtrim{column}_{bit} trim{column}_{bit}_source trim{column}_{bit} 50")
+    if search:
+        lines += search_lines(operations)
+    else:
+        lines += ["", f"* trim at code {TRIM_CODE}, balanced"]
+        for column in range(COLUMNS):
+            for bit in range(5):
+                level = "{vdd}" if TRIM_CODE >> bit & 1 else "0"
+                lines.append(f"vtrim{column}_{bit} trim{column}_{bit}_source 0 {level}")
+                lines.append(f"rtrim{column}_{bit} trim{column}_{bit}_source trim{column}_{bit} 50")
     pins = ["vdd", "0", "vpre", "ibias", "clk", "a0", "a1", "a2", "a3", "we", "cal",
             *(f"din{c}" for c in range(COLUMNS)), *(f"trim{c}_{b}" for c in range(COLUMNS) for b in range(5)),
             *(f"dout{c}" for c in range(COLUMNS))]
     lines += ["", "xdut " + " ".join(pins) + " line_buffer", ""]
     lines += [f"cdout{c} dout{c} 0 10f" for c in range(COLUMNS)]
+    if search:
+        lines += [f"xload{c} load{c} dout{c} vdd 0 sg13g2_inv_1" for c in range(COLUMNS)]
     return lines
+
+
+def search_lines(operations):
+    """d_cosim's bridges and the search, started by a pulse on START around each falling edge of CLK that comes
+    before a run of calibration cycles."""
+    starts = [cycle - 1 for cycle in range(1, len(operations))
+              if operations[cycle][0] == "cal" and operations[cycle - 1][0] != "cal"]
+    steps = ["0 0"]
+    for cycle in starts:
+        fall = edge(cycle) + 5.0
+        steps += [f"{fall - 2:g}n 0", f"{fall - 1.9:g}n {{vdd}}", f"{fall + 2:g}n {{vdd}}", f"{fall + 2.1:g}n 0"]
+    douts = " ".join(f"dout{c}" for c in reversed(range(COLUMNS)))
+    logic = " ".join(f"dout{c}_d" for c in reversed(range(COLUMNS)))
+    trims = [f"trim{c}_{b}" for c in reversed(range(COLUMNS)) for b in reversed(range(5))]
+    flags = [f"flag{c}" for c in reversed(range(COLUMNS))]
+    return ["", "* trim search",
+            "vreset reset_source 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 0.3n 0 0.4n {vdd})",
+            "rreset reset_source reset 50",
+            "vstart start_source 0 pwl(" + " ".join(steps) + ")",
+            "rstart start_source start 50",
+            ".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+            ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+            "* the logic's output delay stands for the flops and output buffers of the routed search",
+            '.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_ports.vvp"] delay=0.5n',
+            f"alogic_in [clk reset start {douts}] [clock_d reset_d start_d {logic}] to_logic",
+            "asearch [clock_d reset_d start_d " + logic + "] [cal_d done_d "
+            + " ".join(f"{name}_d" for name in trims + flags) + "] trim_search",
+            "alogic_out [cal_d done_d " + " ".join(f"{name}_d" for name in trims + flags) + "] [cal_source done "
+            + " ".join(f"{name}_source" for name in trims) + " " + " ".join(flags) + "] to_analog",
+            *(f"r{name} {name}_source {name} 50" for name in trims),
+            "cdone done 0 10f", *(f"c{name} {name} 0 10f" for name in flags)]
 
 
 def start_state(word_of_row):
@@ -192,6 +231,46 @@ def leakage_bench():
     return "\n".join(lines) + "\n"
 
 
+def calibration_bench():
+    """The trim search on the macro from a stopped clock: one read of row 0, then the search; then one read of row 0
+    with the columns settled by the first search's trials, and the search again. The first read's errors are
+    printed too."""
+    row = [1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1]
+    cycles = [("read", 0, row)] + [("cal", 0, row)] * 5 + [("read", 0, row)] + [("cal", 0, row)] * 5
+    lines = ["line buffer trim search after the clock has stood still", GENERATED, ""] + fixture(cycles, search=True)
+    lines += start_state(lambda r: row if r == 0 else checkerboard(r))
+    lines += ["* DOUT holds 1 from the reads before the stop, so a trial that decides nothing keeps the trial bit"]
+    lines += [f".ic v(xdut.xcolumn{c}.x4.hold_n)=0 v(xdut.xcolumn{c}.x4.hold)={{vdd}}" for c in range(COLUMNS)]
+    first, second = edge(5) + PERIOD / 2 + 1.0, edge(11) + PERIOD / 2 + 1.0
+    lines += transient(second + 0.5)
+    lines += ["", ".control", "set num_threads=1",
+              "* ngspice cuts trtol from 7 to 1 wherever an XSPICE device stands; the other macro benches run with 7",
+              "set xtrtol=7",
+              "save vdd done cal " + " ".join(f"dout{c}" for c in range(COLUMNS)) + " "
+              + " ".join(f"trim{c}_{b}" for c in range(COLUMNS) for b in range(5)), "run",
+              "meas tran level find v(vdd) at=1n", "let half = level / 2",
+              f"meas tran first_done find v(done) at={first:g}n", f"meas tran second_done find v(done) at={second:g}n",
+              f"meas tran first_cal find v(cal) at={first:g}n", f"meas tran second_cal find v(cal) at={second:g}n",
+              "let unfinished = (first_done lt half) + (second_done lt half) + (first_cal gt half) + (second_cal gt half)",
+              "let code_errors = 0", "let read_errors = 0"]
+    for column, bit in enumerate(row):
+        lines.append(f"meas tran read{column} find v(dout{column}) at={edge(0) + STROBE:g}n")
+        lines.append(f"let read_errors = read_errors + ((read{column} gt half) ne {bit})")
+    for column in range(COLUMNS):
+        for name, time in (("first", first), ("second", second)):
+            lines.append(f"let {name}{column} = 0")
+            for bit in range(5):
+                lines.append(f"meas tran {name}{column}_{bit} find v(trim{column}_{bit}) at={time:g}n")
+                lines.append(f"let {name}{column} = {name}{column} + {1 << bit} * ({name}{column}_{bit} gt half)")
+        lines += [f"let code_errors = code_errors + (first{column} ne second{column})",
+                  f"echo first_code{column} = $&first{column}", f"echo settled_code{column} = $&second{column}"]
+    lines += ["echo read_errors = $&read_errors",
+              "* a search that has not ended by its last falling edge prints no figure, which voids the run",
+              "if unfinished eq 0", "  echo code_errors = $&code_errors", "else", "  echo the search did not end", "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     folder = Path(__file__).resolve().parent.parent / "benches"
     (folder / "checkerboard.sp").write_text(pattern_bench("line buffer checkerboard at 100 MHz", checkerboard))
@@ -201,6 +280,7 @@ def main():
     (folder / "access.sp").write_text(access_bench())
     (folder / "current.sp").write_text(current_bench())
     (folder / "leakage.sp").write_text(leakage_bench())
+    (folder / "calibration.sp").write_text(calibration_bench())
 
 
 if __name__ == "__main__":

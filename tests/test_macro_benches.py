@@ -42,5 +42,36 @@ def test_each_cell_starts_opposite_to_the_value_read_back():
 
 def test_the_committed_benches_are_the_generator_output():
     for name, text in (("checkerboard", benches.pattern_bench("line buffer checkerboard at 100 MHz", benches.checkerboard)),
-                       ("access", benches.access_bench()), ("current", benches.current_bench())):
+                       ("access", benches.access_bench()), ("current", benches.current_bench()),
+                       ("calibration", benches.calibration_bench())):
         assert (ROOT / "benches" / f"{name}.sp").read_text() == text
+
+
+def start_level(deck, time):
+    """START's source level at a time in ns, from the calibration bench's PWL."""
+    points = re.search(r"(?m)^vstart start_source 0 pwl\((.*)\)$", deck)[1].split()
+    pairs = [(float(t.rstrip("n")), value) for t, value in zip(points[::2], points[1::2])]
+    level = pairs[0][1]
+    for at, value in pairs:
+        if at <= time:
+            level = value
+    return level
+
+
+def test_the_search_starts_at_the_falling_edge_before_each_run_of_trials():
+    deck = benches.calibration_bench()
+    falls = [benches.edge(cycle) + 5.0 for cycle in range(12)]
+    started = [cycle for cycle, fall in enumerate(falls) if start_level(deck, fall) == "{vdd}"]
+    assert started == [0, 6]
+
+
+def test_each_column_code_has_its_own_port_in_the_order_of_trim():
+    deck = benches.calibration_bench()
+    outputs = re.search(r"(?m)^alogic_out \[(.*?)\] \[(.*?)\] to_analog$", deck)
+    logic, analog = outputs[1].split(), outputs[2].split()
+    assert logic[:2] == ["cal_d", "done_d"] and analog[:2] == ["cal_source", "done"]
+    assert analog[2:7] == [f"trim15_{bit}_source" for bit in (4, 3, 2, 1, 0)]
+    assert analog[-17] == "trim0_0_source" and analog[-16:] == [f"flag{c}" for c in reversed(range(16))]
+    wrapper = (ROOT / "benches" / "trim_search_ports.sv").read_text()
+    ports = re.findall(r"trim(\d+)", wrapper.split("assign")[1])
+    assert ports == [str(c) for c in reversed(range(16))]

@@ -59,14 +59,10 @@ open). The project's goal for the supply current, 320 uA, is open at 387.7 uA. T
 configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and its gain row (18.30 dB at
 sf on the extracted column) with the bias block drawn too.
 
-In standby, at ff and 85 C, the leakage bench gives 6.22 nA a bit for the macro (1.59 uA). One cell beside the
-macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 1.05 uA; one
-sense column beside the macro takes 21.4 nA, so the 16 columns take 0.34 uA of it. No current flows in a column
-between reads.
-
-After the clock has been stopped, the first read of a 0 may give no decision at ss; this is open (Design
-failures, Sense column, and the row first_read_errors in signoff/pending), and the datasheet asks for one read,
-thrown away, after every restart.
+In standby, at ff and 85 C, the leakage bench gives 28.7 nA a bit for the macro (7.35 uA). One cell beside the
+macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 6.81 uA; one
+sense column beside the macro takes 357 nA, most of it the trim's fixed unit, which stays on between reads so that
+the first read after a stopped clock decides like any other, and the 16 columns take 5.72 uA of it.
 
 ### Sign-off time
 
@@ -133,7 +129,7 @@ and the IHP SG13G2 kit.
 | bitcell | cells/bitcell.sch | 6T cell, pull-down 0.5 um, access 0.3 um, pull-up 0.15 um (cell ratio 1.7) |
 | precharge | cells/precharge.sch | 1.5 um PMOS to VPRE on each bitline and a 1 um PMOS equalizer |
 | preamp | cells/preamp.sch | NMOS pair 8 um x 0.25 um (2 um2), PMOS mirror 10 um x 0.25 um, 45 uA tail (2 um long, from VBN) switched above by PAE, output shorted to the mirror node while PRE_N is low |
-| trim_dac | cells/trim_dac.sch | 31 steered units and one fixed unit of 0.28 uA, each four 0.2 um x 2 um slices in series from VBN (the tail's length), switched above by PAE and steered to the output or the mirror leg by T4..T0 |
+| trim_dac | cells/trim_dac.sch | 31 steered units and one fixed unit of 0.28 uA, each four 0.2 um x 2 um slices in series from VBN (the tail's length); the steered units are switched above by PAE and steered to the output or the mirror leg by T4..T0, the fixed unit on the mirror leg stays on |
 | sense_latch | cells/sense_latch.sch | inputs coupled from OUT and MIR through 6 fF capacitors and held near VPRE while PRE_N is low, inverter-pair latch (StrongARM) fired by SAE, NOR hold latch and DOUT driver |
 | sense_column | cells/sense_column.sch | precharge, preamp, trim_dac and sense_latch of one column |
 | write_driver | cells/write_driver.sch | NMOS stacks that pull BL (DIN = 0) or BLB (DIN = 1) to VSS while WDE is high |
@@ -155,8 +151,8 @@ bars of the tail's length with dummies at both ends, and every port labelled on 
 (doc/plots/sense_column_layout.png). The bias block is 42.7 um x 41.2 um, set by its 2.4 pF capacitor, with the
 diode and the resistor under the capacitor's bottom plate. signoff/sense_column.toml holds both to DRC, LVS and the
 gain row, and the column to its wiring budgets: its wiring bench runs scripts/wiring.py, which sums Magic's wiring
-capacitors of the extracted column by net. OUT carries 9.34 fF and MIR 10.61 fF against 3 fF each, BL 14.8 fF and
-BLB 13.6 fF against 5 fF, PAE 20.2 fF and PRE_N 12.9 fF against 8 fF, all open. The line buffer's benches still simulate the column's schematic: the drawn column's output time
+capacitors of the extracted column by net. OUT carries 9.34 fF and MIR 10.40 fF against 3 fF each, BL 14.8 fF and
+BLB 12.5 fF against 5 fF, PAE 11.7 fF and PRE_N 12.9 fF against 8 fF, all open. The line buffer's benches still simulate the column's schematic: the drawn column's output time
 constant is 0.64 to 0.86 ns against 0.45 ns, and its 116 extracted devices against 92 would lengthen every macro
 run.
 
@@ -164,18 +160,18 @@ The leaf schematics in cells/ are drawn in xschem and are the sources. The array
 are typed out by the scripts in scripts/, which are committed beside them; netlist/decoder.spice is hand-written. The Makefile netlists every schematic into
 build/cells/, and signoff simulates only those netlists.
 
-In a read the rising edge of CLK raises PAE while precharge still holds the bitlines, so the tail and the trim
-slices start and OUT and MIR settle from the level at which the last read left them. Then PRE_N rises, the short
+Between reads the trim's fixed unit, which stays on, holds OUT and MIR a few hundred millivolts above their read
+level, whatever the time since the last read. In a read the rising edge of CLK raises PAE while precharge still
+holds the bitlines, so the tail and the steered trim slices start and OUT and MIR settle from there. Then PRE_N rises, the short
 across the pre-amplifier and the hold on the latch inputs open, and the wordline rises. SAE rises at least 1.0 ns
 after the wordline at ss and fires the latch, and the hold latch passes the decision to DOUT (DOUT = 1 when
-V(BL) > V(BLB)). PAE falls before PRE_N, and no current flows in a column between reads. A write
+V(BL) > V(BLB)). PAE falls before PRE_N, and between reads a column draws only its fixed trim unit. A write
 replaces the sense by WDE, and a calibration cycle (CAL) is a read with no wordline. TRIM must be stable from before
 the rising edge of CLK until the self-timed pulse ends, 3.6 ns after it at ss, 1.08 V, 85 C, and CLK must then stay
-low for at least 2.7 ns while the delay chain resets. After the clock has been stopped, the first read of a 0 may give no
-decision at ss (Design failures, Sense column), so one read whose result is thrown away follows every restart of
-the clock. The first read bench (benches/first_read.sp) checks that read: with the column and the control block on
-transistors it stops the clock for 1 us after a read of the opposite decision, then reads +40 mV, and again for
--40 mV, at the four extremes of supply and temperature.
+low for at least 2.7 ns while the delay chain resets. The first read after the clock has been stopped decides like
+any other, so no read is thrown away after a restart. The first read bench (benches/first_read.sp) checks that
+read: with the column and the control block on transistors it stops the clock for 1 us after a read of the
+opposite decision, then reads +40 mV, and again for -40 mV, at the four extremes of supply and temperature.
 
 The trim search (rtl/trim_search.sv) is a successive approximation over all columns in five steps, the first trial
 at code 16. It keeps a trial bit while the column reads 1, samples DOUT and changes TRIM and CAL on the falling edge
@@ -188,6 +184,11 @@ node set to its voltage there, in a process of its own. In both benches, and in 
 transistors makes PAE, PRE_N, WLEN and SAE from a CLK with the macro's 10 ns period, high for 4.9 ns, so the windows
 inside a read are the macro's at each corner and supply and the column idles 7 to 8 ns between reads; the split
 bench's wordlines come from two row drivers on WLEN, each on a supply of its own that sets the wordline's level.
+The calibration bench (benches/calibration.sp) runs the search on the whole macro at 27 C and 1.2 V at each process
+corner: from a stopped clock it reads row 0, whose cells hold both values, and runs the search, then reads row 0
+again and runs the search a second time, and counts the columns whose two codes differ. ngspice's d_cosim stalls
+on a port wider than 32 bits, so that bench runs the search through benches/trim_search_ports.sv, which gives each
+column's code a port of its own.
 
 ## Documents
 
