@@ -40,6 +40,10 @@ cdout dout 0 10f
 * test current into the mirror node, off in the gain run
 iprobe 0 xdut.mir dc 0 ac 0
 
+* with PRE_N high and SAE low the latch's coupled inputs and the hold latch have no DC path, and at ss the operating
+* point found no solution without a 1 Tohm shunt on every node
+.option rshunt=1e12
+
 .save v(xdut.out) v(xdut.mir)
 .ac dec 40 1e5 1e11
 
