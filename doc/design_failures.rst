@@ -211,11 +211,12 @@ Sense column
        (one column with 16 cells and the control block on transistors, hand runs at ss, 27 C, 1.2 V).
      - The trim's fixed unit on MIR is no longer switched by PAE. Its 0.28 uA holds OUT and MIR at 0.87 to 0.93 V
        between reads at that corner, whatever the idle time, and the inputs then sit at 0.61 and 0.64 V at SAE.
-       The calibration bench gave no differing code at ss, and the first read bench no error at any corner. On
-       ten samples the worst held offset at fs went from 8.80 to 8.37 mV and at ss from 3.97 to 3.98 mV, the
-       memory stayed under 0.6 mV, MIR's distance at the release at fs went from 48.4 to 49.0 mV, the least split
-       at ff from 38.5 to 36.9 mV, and the supply current at tt from 387.7 to 390.9 uA (offset, split and current
-       benches by hand). Tried
+       In the sign-off run the calibration bench gave no differing code at any corner and the first read bench no
+       error. The worst held offset went from 8.80 to 8.37 mV at fs and from 5.44 to 6.05 mV at ff, where in sample
+       1 the column's offset at 27 C, 1.2 V moved by 0.8 mV, so the search ended one code lower and 1.32 V, 85 C
+       held -6.05 mV. The memory went from 0.76 to 0.77 mV at ss, MIR's distance at the release from 48.4 to
+       49.0 mV at fs, the least split from 38.5 to 36.9 mV at ff, the access at ss from 2.98 to 2.66 ns, the supply
+       current at tt from 387.7 to 390.9 uA, and the standby current at ff, 85 C from 6.22 to 28.7 nA a bit. Tried
        first and not kept: latch input devices of 1.4 um x 0.4 um, whose threshold lies lower at that length, cut
        the first read bench's errors from 4 to 1 (ss, 1.08 V, 85 C) but raised the output time constant at ff
        from 0.473 to 0.493 ns.

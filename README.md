@@ -27,7 +27,7 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
-benches, which took 69 minutes of wall time on 8 cores (4,138 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+benches, which took 34 minutes of wall time on 8 cores (2,025 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The offset and split
 benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column and the bias block are
 drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to their
@@ -38,24 +38,25 @@ schematics, and the list of open items says so.
 | Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
-| Read access, clock edge to DOUT | at most 3.5 ns | 2.98 ns | ss | met |
-| Minimum split read correctly after trim | at most 40 mV | 38.5 mV | ff, sample 2 | met |
-| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.80 mV | fs, sample 5 (1 of 50 beyond 6 mV) | open (signoff/pending) |
-| Sense offset before trim, 27 C, 1.2 V | printed | 9.46 mV | 50 samples, from 0.20 mV | printed |
+| Read access, clock edge to DOUT | at most 3.5 ns | 2.66 ns | ss | met |
+| Minimum split read correctly after trim | at most 40 mV | 36.9 mV | ff, sample 2 | met |
+| Sense offset after trim, held over supply and temperature | at most 6 mV | 8.37 mV | fs, sample 5 (2 of 50 beyond 6 mV) | open (signoff/pending) |
+| Sense offset before trim, 27 C, 1.2 V | printed | 10.28 mV | 50 samples, from 0.20 mV | printed |
 | Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
-| Supply current, continuous reads at 100 MHz | at most 400 uA | 387.7 uA | tt | met |
-| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 6.22 nA | ff | missed (stretch) |
-| Readable split (stretch) | at most 25 mV | 38.5 mV | ff, sample 2 | missed (stretch) |
+| Supply current, continuous reads at 100 MHz | at most 400 uA | 390.9 uA | tt | met |
+| Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 28.7 nA | ff | missed (stretch) |
+| Readable split (stretch) | at most 25 mV | 36.9 mV | ff, sample 2 | missed (stretch) |
 
 The project holds more rows of its own, which the sign-off run prints: decoder addressing at every corner, the
 order of the control sequence, wordline to SAE at ss (1.07 ns), writes from the opposite stored bit, write and
 restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met),
 the pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open),
-the decision memory (0.76 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
-(48.4 mV at fs, sample 2, against 50 mV, met), the split bench's resolution (2.48% at tt, sample 7, against 5%,
-met) and the first read after a 1 us stop (1 error at ss at each of the four extremes, none at the other corners:
-open). The project's goal for the supply current, 320 uA, is open at 387.7 uA. The drawn column's own
+the decision memory (0.77 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
+(49.0 mV at fs, sample 2, against 50 mV, met), the split bench's resolution (2.43% at ff, sample 6, against 5%,
+met), the first read after a 1 us stop (no error at any corner and extreme, met) and the trim search on the macro
+after a stopped clock (no column whose code differs from the settled one, at 27 C and 1.2 V at every process
+corner, met). The project's goal for the supply current, 320 uA, is open at 390.9 uA. The drawn column's own
 configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and its gain row (18.30 dB at
 sf on the extracted column) with the bias block drawn too.
 
@@ -70,36 +71,37 @@ The sign-off run must fit in CI's 120 minutes, and the architecture budgets 60 m
 aiming at 45 (Line buffer architecture, Verification).
 The table gives each bench's runs, the sum of their run times (each run has a core of its own, so this stands for
 CPU time) and the wall time from its first start to its last end, as `.ci/run` printed them with
-`python3 scripts/bench_times.py` in the clean-clone run named above. The release before took 342.8 summed minutes
-and 51 minutes of wall time.
+`python3 scripts/bench_times.py` in the clean-clone run named above.
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| inverse | 5 | 105.4 | 40.8 |
-| checkerboard | 5 | 100.2 | 22.5 |
-| offset | 50 | 88.0 | 13.6 |
-| split | 50 | 64.8 | 14.8 |
-| access | 5 | 29.0 | 9.4 |
-| words | 1 | 18.8 | 18.8 |
-| current | 1 | 7.4 | 7.4 |
-| decoder | 5 | 5.8 | 1.8 |
-| first_read | 20 | 5.1 | 0.9 |
-| control | 5 | 4.7 | 1.5 |
-| trim_dnl | 50 | 3.3 | 0.7 |
-| leakage | 1 | 2.8 | 2.8 |
-| snm | 201 | 2.5 | 3.2 |
-| trim_sign | 5 | 0.9 | 0.3 |
-| write | 5 | 0.3 | 0.2 |
-| gain | 5 | 0.2 | 0.1 |
-| all | 414 | 439.1 | |
+| inverse | 5 | 49.9 | 19.6 |
+| checkerboard | 5 | 49.6 | 10.9 |
+| offset | 50 | 46.4 | 6.8 |
+| split | 50 | 29.0 | 6.2 |
+| calibration | 5 | 21.3 | 4.6 |
+| access | 5 | 12.2 | 3.5 |
+| words | 1 | 9.7 | 9.7 |
+| current | 1 | 4.0 | 4.0 |
+| first_read | 20 | 3.4 | 0.7 |
+| decoder | 5 | 2.9 | 0.6 |
+| control | 5 | 2.6 | 0.6 |
+| trim_dnl | 50 | 2.1 | 0.4 |
+| snm | 201 | 1.4 | 2.0 |
+| leakage | 1 | 1.3 | 1.3 |
+| trim_sign | 5 | 0.5 | 0.1 |
+| write | 5 | 0.2 | 0.1 |
+| gain | 5 | 0.0 | 0.0 |
+| all | 419 | 236.3 | |
 
-The run took 69 minutes against the 60-minute budget, which is missed. Its macro decks are the ones of the release
-before, which took 51 minutes, yet each macro bench took about 1.5 times its summed time then (the inverse runs
-105.4 minutes against 69.2), and the words run, which starts last, ended the run; the column benches, whose trials
-by hand on this machine cost about 40% less than on the 6.6 ns cycle, took about what they took before. The macro
-pattern runs, 19 to 21 minutes each on average, set the run's length. The column benches run the macro's 10 ns cycle, and
-each trial starts from the idle state that the read before it left (Design failures, Sign-off time). The drawn
-configuration (DRC, LVS, extraction, the gain and wiring benches and the layout fault) took under a minute.
+The run took 34 minutes, within the 60-minute budget and the 45-minute aim; the sign-off of signoff/line_buffer.toml
+took 2,000 s of it and the drawn configuration (DRC, LVS, extraction, the gain and wiring benches and the layout
+fault) under a minute. The release before took 69 minutes and 439.1 summed minutes, its macro pattern runs about
+twice their summed time here (the inverse runs 105.4 minutes against 49.9). How much of that comes from the
+machine's load is not known: another clean-clone run of the same circuits on the same day, before the gain bench's
+node shunt, took 2,346 s, its checkerboard and inverse runs 71.0 and 64.1 summed minutes. The column benches run
+the macro's 10 ns cycle, and each trial starts from the idle state that the read before it left (Design failures,
+Sign-off time).
 
 ## Getting started
 
