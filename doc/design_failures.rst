@@ -221,6 +221,36 @@ Sense column
        the first read bench's errors from 4 to 1 (ss, 1.08 V, 85 C) but raised the output time constant at ff
        from 0.473 to 0.493 ns.
 
+   * - Gain of 17.17 dB at tt, 1.08 V, 85 C against 18 dB on the extracted column, 17.25 dB at ff and 17.43 dB at
+       ss there (17.32, 17.22 and 17.77 dB on the schematic); of the project's corners only sf pairs 85 C with
+       1.08 V. fs at 1.08 V, 85 C, which the row at the extremes leaves out, gives 14.72 dB.
+     - At tt, 1.08 V, 85 C the mirror holds OUT at 0.612 V and the pair's sources sit at 0.433 V, so the pair has
+       0.179 V across it against its saturation voltage of 0.156 V. Its output conductance is 41.6 uS against
+       29.5 uS at ff, 1.32 V, 85 C and the mirror's 7.0 uS, so gm1 of 362 uS gives 17.4 dB (schematic operating
+       point).
+       What headroom would buy was shown by the gain bench with VPRE at 0.81 V for the trial alone: 18.20, 18.60
+       and 18.09 dB at tt, ss and ff, and 0.493 ns at ff against 0.473 ns.
+     - Not mended. Three attempts on the schematic gain bench (tt, ss and ff at 1.08 V, 85 C and the five corners),
+       each held to the ff output time constant within a tenth of 0.473 ns:
+
+       1. A shorter pair at the same W/L of 32, for its higher threshold: at 4.8 um x 0.15 um the sources sat 82 mV
+          lower, but the pair's output conductance at that length left 17.63, 18.38 and 17.36 dB (0.432 ns); at
+          0.18 um 17.54, 18.16 and 17.34 dB.
+       2. Sizes at today's finger widths, 400 points (pair 4 to 10 um by 0.15 to 0.3 um, mirror 8 to 14 um by 0.2
+          to 0.35 um, 45 uA tail): none reached 18 dB at all three. The best, 17.92 dB at 0.505 ns, took a pair of
+          4 um x 0.18 um, 0.72 um2 against 2 um2 (1.7 times the offset sigma); with 2 um2 kept, 17.48 dB. A 14 um
+          mirror gave 17.71 dB at 0.577 ns.
+       3. Narrow fingers, whose higher NMOS threshold and lower mirror output conductance the kit's models give,
+          468 points of 4 to 32 fingers a device: a pair of 10 um x 0.2 um in 24 fingers and a mirror of 9 um x
+          0.25 um in 32 gave 18.59, 19.16 and 18.53 dB at 0.505 ns, and in the offset bench (ten samples a
+          corner) a held offset of 5.92 mV at fs and 4.44 mV at ff against 8.37 and 6.05 mV, but MIR's distance
+          at the release of 50.7 mV at fs against 50 mV (49.0 mV before). An 8 um mirror gave 56.0 mV and
+          8.07 mV, a 10 um mirror 0.530 ns. The devices would also need 112 fingers where the column's 8 um holds
+          ten gates a row, so a new floorplan for OUT and MIR, whose wiring is already three times its budget.
+
+       The row stays open with 17.17 dB. Narrow fingers drawn in rows, with MIR's distance at the release brought
+       back under 50 mV, come next.
+
 Bitcell, precharge and write
 ----------------------------
 

@@ -227,8 +227,9 @@ Review of the drawn column and its reset
 The landed column was read against its netlists, its design failures and the figures of the sign-off run, and the
 drawn column was simulated in the macro on its extraction (the gain bench at every corner and one access run at ss,
 with column 0's waveforms saved). The column was then read for faults in reads, the first read after a stop, corner
-extremes, held offset and power (R21 to R28). R29 was found later, in a run of the trim search on the macro. The
-fix column says what the project has built so far.
+extremes, held offset and power (R21 to R28). R29 was found later, in a run of the trim search on the macro, and
+R30 in a run of the gain bench at the extremes of supply and temperature. The fix column says what the project has
+built so far.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +298,9 @@ fix column says what the project has built so far.
      - serious
      - The trim's fixed unit stays on between reads.
      - calibration_code_errors row
+   * - R30
+     - At 1.08 V, 85 C the pair nears triode: 17.17 dB extracted at tt.
+     - minor
+     - Open: today's fingers stay below 18 dB within a tenth of the time constant; narrow fingers broke the
+       release row.
+     - preamp_gain_extremes_db row

@@ -42,7 +42,7 @@ schematics, and the list of open items says so.
 | Minimum split read correctly after trim | at most 40 mV | 36.9 mV | ff, sample 2 | met |
 | Sense offset after trim, held over supply and temperature | at most 6 mV | 8.37 mV | fs, sample 5 (2 of 50 beyond 6 mV) | open (signoff/pending) |
 | Sense offset before trim, 27 C, 1.2 V | printed | 10.28 mV | 50 samples, from 0.20 mV | printed |
-| Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met |
+| Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met at the five corners; open at 1.08 V, 85 C (below) |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
 | Supply current, continuous reads at 100 MHz | at most 400 uA | 390.9 uA | tt | met |
 | Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 28.7 nA | ff | missed (stretch) |
@@ -57,8 +57,12 @@ the decision memory (0.77 mV at ss, sample 7, against 1 mV, met), MIR's distance
 met), the first read after a 1 us stop (no error at any corner and extreme, met) and the trim search on the macro
 after a stopped clock (no column whose code differs from the settled one, at 27 C and 1.2 V at every process
 corner, met). The project's goal for the supply current, 320 uA, is open at 390.9 uA. The drawn column's own
-configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and its gain row (18.30 dB at
-sf on the extracted column) with the bias block drawn too.
+configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and the specification's gain
+row (18.30 dB at sf on the extracted column) with the bias block drawn too. Its gain row at the four extremes of
+supply and temperature with typical, slow and fast transistors is open: at 1.08 V and 85 C the input pair works at
+the edge of saturation, and the extracted column gives 17.17 dB at tt, 17.25 dB at ff and 17.43 dB at ss against
+18 dB (19.9 to 22.2 dB at the other extremes; a run of the gain bench alone at fs, outside that row, gives
+14.72 dB there).
 
 In standby, at ff and 85 C, the leakage bench gives 28.7 nA a bit for the macro (7.35 uA). One cell beside the
 macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 6.81 uA; one
@@ -152,8 +156,8 @@ steering switches in one row under them with the latch's capacitors above it, th
 bars of the tail's length with dummies at both ends, and every port labelled on metal
 (doc/plots/sense_column_layout.png). The bias block is 42.7 um x 41.2 um, set by its 2.4 pF capacitor, with the
 diode and the resistor under the capacitor's bottom plate. signoff/sense_column.toml holds both to DRC, LVS and the
-gain row, and the column to its wiring budgets: its wiring bench runs scripts/wiring.py, which sums Magic's wiring
-capacitors of the extracted column by net. OUT carries 9.34 fF and MIR 10.40 fF against 3 fF each, BL 14.8 fF and
+gain rows (at five corners and at the extremes of supply and temperature), and the column to its wiring budgets:
+its wiring bench runs scripts/wiring.py, which sums Magic's wiring capacitors of the extracted column by net. OUT carries 9.34 fF and MIR 10.40 fF against 3 fF each, BL 14.8 fF and
 BLB 12.5 fF against 5 fF, PAE 11.7 fF and PRE_N 12.9 fF against 8 fF, all open. The line buffer's benches still simulate the column's schematic: the drawn column's output time
 constant is 0.64 to 0.86 ns against 0.45 ns, and its 116 extracted devices against 92 would lengthen every macro
 run.
