@@ -227,9 +227,8 @@ Sense column
      - At tt, 1.08 V, 85 C the mirror holds OUT at 0.612 V and the pair's sources sit at 0.433 V, so the pair has
        0.179 V across it against its saturation voltage of 0.156 V. Its output conductance is 41.6 uS against
        29.5 uS at ff, 1.32 V, 85 C and the mirror's 7.0 uS, so gm1 of 362 uS gives 17.4 dB (schematic operating
-       point).
-       What headroom would buy was shown by the gain bench with VPRE at 0.81 V for the trial alone: 18.20, 18.60
-       and 18.09 dB at tt, ss and ff, and 0.493 ns at ff against 0.473 ns.
+       point). What headroom would buy was shown by the gain bench with VPRE at 0.81 V for the trial alone: 18.20,
+       18.60 and 18.09 dB at tt, ss and ff, and 0.493 ns at ff against 0.473 ns.
      - Not mended. Three attempts on the schematic gain bench (tt, ss and ff at 1.08 V, 85 C and the five corners),
        each held to the ff output time constant within a tenth of 0.473 ns:
 
@@ -246,7 +245,8 @@ Sense column
           corner) a held offset of 5.92 mV at fs and 4.44 mV at ff against 8.37 and 6.05 mV, but MIR's distance
           at the release of 50.7 mV at fs against 50 mV (49.0 mV before). An 8 um mirror gave 56.0 mV and
           8.07 mV, a 10 um mirror 0.530 ns. The devices would also need 112 fingers where the column's 8 um holds
-          ten gates a row, so a new floorplan for OUT and MIR, whose wiring is already three times its budget.
+          ten gates a row: about twelve rows, each with its own OUT and MIR tracks, on wiring that is already three
+          times its budget.
 
        The row stays open with 17.17 dB. Narrow fingers drawn in rows, with MIR's distance at the release brought
        back under 50 mV, come next.
