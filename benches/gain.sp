@@ -40,8 +40,8 @@ cdout dout 0 10f
 * test current into the mirror node, off in the gain run
 iprobe 0 xdut.mir dc 0 ac 0
 
-* with PRE_N high and SAE low the latch's coupled inputs and the hold latch have no DC path, and at ss the operating
-* point found no solution without a 1 Tohm shunt on every node
+* with PRE_N high and SAE low the latch's coupled inputs and the hold latch have no DC path, and the operating point
+* found no solution without a 1 Tohm shunt on every node (the schematic column at ss, the extracted one at fs)
 .option rshunt=1e12
 
 .save v(xdut.out) v(xdut.mir)

@@ -431,12 +431,13 @@ Layout
        always one device a finger.
      - The mirror drawn as four 2.5 um fingers a device instead of eight of 1.25 um, and two dummies fewer: 116
        devices. Wider mirror fingers cost 0.1 dB of gain at sf and fs (18.30 dB at sf on the extracted column).
-   * - The gain bench's operating point found no solution for the extracted column at fs.
+   * - The gain bench's operating point found no solution for the extracted column at fs, and, once the trim's
+       fixed unit stayed on, for the schematic column at ss.
      - With the latch's reset and the hold latch idle, the latch's coupled inputs reach VPRE only through off
        devices and the hold latch may rest in either state; the schematic column had passed only through
        ngspice's transient fallback.
-     - The sense column's configuration sets a 1 Tohm shunt on every node; the schematic column's figures did not
-       move in their fourth digit.
+     - The gain bench sets a 1 Tohm shunt on every node, for both configurations; the gain, doublet and time
+       constant did not move in their fourth digit.
    * - Magic wrote the bias block's rppd without its EXTBlock layer, and the kit's deck then saw no resistor.
      - Magic's IHP technology leaves 111/0 out of the GDS.
      - scripts/extblock.py adds EXTBlock 0.18 um around each resistor's poly after Magic has written the GDS, and
