@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all setup netlists rtl test pytest signoff pending read plots clean layout
 
-MACRO_BENCHES := checkerboard inverse words access current leakage calibration
+MACRO_BENCHES := checkerboard inverse words access current leakage calibration startup
 
 all: netlists netlist/array.spice netlist/line_buffer.spice $(MACRO_BENCHES:%=benches/%.sp) rtl
 

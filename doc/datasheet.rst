@@ -51,6 +51,12 @@ the latch are off, the pre-amplifier's output is shorted to its mirror node, the
 and DOUT holds the last read. Only the trim's fixed unit conducts, about 0.28 uA a column, and holds the output and
 mirror node near their read level however long the clock stops.
 
+The first read may start 2 us after VDD, VPRE and IBIAS have reached their levels, once VBN has charged the bias
+block's 2.4 pF and the gates of the 16 columns' tails and trim units from IBIAS and settled: in the start-up bench,
+whose supplies rise in 10 ns and which writes its two words in the first two cycles after them, VBN stood 0.009 mV
+from its settled level at that time at ss (0.113 mV at sf, the farthest corner), and the first reads gave no error
+at any corner, in the sign-off run named in the README.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 12 12 58
@@ -90,9 +96,16 @@ Results
 -------
 
 The table of results, with the corner and the run that made each figure, is in the README. All figures are from
-schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and the bias block too (42.7 um x
-41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's figures are
-still from their schematics; the drawn column's own figures are in the README.
+schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and the bias block too
+(42.7 um x 41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's
+figures are still from their schematics; the drawn column's own figures are in the README. With the drawn column's
+extraction in the macro, in runs of the line buffer's benches without mismatch, reads of a 0 at ss take 4.06 ns
+against the access limit of 3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the
+least split read correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at
+1, and the supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and
+1.2 V, decide nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the
+other corners it ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the
+drawn column.
 
 The wiring bench of the drawn column's configuration sums Magic's wiring capacitors of the extracted column by net
 (scripts/wiring.py). Every budget below is open.

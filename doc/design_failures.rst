@@ -400,6 +400,17 @@ Benches and tools
    * - Comparisons in ngspice's control language gave wrong counts.
      - ``>`` inside let is not a comparison and ``max(a, b)`` builds a complex number.
      - Benches use gt, lt and explicit branches.
+   * - The start-up bench stopped at tt and fs 4.2 and 4.7 ns into the supplies' 10 ns ramp, with the time step
+       collapsed at VPRE.
+     - Not found. VPRE rose beside VDD from the same instant; a 1 Tohm shunt on every node did not help.
+     - VPRE rises 2 ns after VDD and IBIAS, as from a reference that follows the supply, and the wait before the
+       first read counts from VPRE's level. 20 ns ramps of all three together also ran at tt.
+   * - In a first start-up bench, reads 1 us after the supplies rose, VBN stood 8.1 mV below its settled level at
+       ff and 8.5 mV at sf (2.3 mV at ss), although the reads of stored words were right.
+     - VBN charges the bias block's 2.4 pF and the gates of the 16 columns' tails and trim units from the 10 uA of
+       IBIAS, and then settles with a time constant of about 0.23 us at ff (0.18 us at ss).
+     - The first read comes 2 us after the supplies, where VBN stands within 0.12 mV of its settled level at
+       every corner, and the bench holds that distance to 1 mV.
 
 Layout
 ------

@@ -29,40 +29,47 @@ Every figure below comes from the schematic netlists, simulated in ngspice 45 wi
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
 benches, which took 35 minutes of wall time on 8 cores (2,095 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The offset and split
-benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column and the bias block are
-drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are still held to their
-schematics, and the list of open items says so.
+benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column
+and the bias block are drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are
+still held to their schematics, and the list of open items says so. With the drawn column's extraction in the
+macro, in runs of the line buffer's benches without mismatch, reads of a 0 at ss take 4.06 ns against the access
+limit of 3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the least split read
+correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the
+supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide
+nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it
+ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
-| Read access, clock edge to DOUT | at most 3.5 ns | 2.66 ns | ss | met |
-| Minimum split read correctly after trim | at most 40 mV | 36.9 mV | ff, sample 2 | met |
+| Read access, clock edge to DOUT | at most 3.5 ns | 2.66 ns | ss | met on the schematic column; fails with the drawn column |
+| Minimum split read correctly after trim | at most 40 mV | 36.9 mV | ff, sample 2 | met on the schematic column; fails with the drawn column |
 | Sense offset after trim, held over supply and temperature | at most 6 mV | 8.37 mV | fs, sample 5 (2 of 50 beyond 6 mV) | open (signoff/pending) |
 | Sense offset before trim, 27 C, 1.2 V | printed | 10.28 mV | 50 samples, from 0.20 mV | printed |
 | Pre-amplifier differential gain | at least 18 dB | 18.45 dB | sf | met at the five corners; open at 1.08 V, 85 C (below) |
 | Cell read static noise margin, 1.08 V, -20 and 85 C, 20 samples | at least 120 mV | 167.7 mV | fs, 85 C, sample 3 | met |
-| Supply current, continuous reads at 100 MHz | at most 400 uA | 390.9 uA | tt | met |
+| Supply current, continuous reads at 100 MHz | at most 400 uA | 390.9 uA | tt | met on the schematic column; fails with the drawn column |
 | Leakage per bit, 85 C, ff (stretch) | at most 500 pA | 28.7 nA | ff | missed (stretch) |
 | Readable split (stretch) | at most 25 mV | 36.9 mV | ff, sample 2 | missed (stretch) |
 
 The project holds more rows of its own, which the sign-off run prints: decoder addressing at every corner, the
 order of the control sequence, wordline to SAE at ss (1.07 ns), writes from the opposite stored bit, write and
-restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met),
-the pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open),
-the decision memory (0.77 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
+restore times, the cell read current, the trim's sign, the trim's largest DNL (0.43 step at ss, sample 4, met), the
+pre-amplifier's doublet (2.41 GHz at ff, met) and output time constant (0.473 ns at ff against 0.45 ns: open), the
+decision memory (0.77 mV at ss, sample 7, against 1 mV, met), MIR's distance from its read level at the release
 (49.0 mV at fs, sample 2, against 50 mV, met), the split bench's resolution (2.43% at ff, sample 6, against 5%,
-met), the first read after a 1 us stop (no error at any corner and extreme, met) and the trim search on the macro
+met), the first read after a 1 us stop (no error at any corner and extreme, met), the trim search on the macro
 after a stopped clock (no column whose code differs from the settled one, at 27 C and 1.2 V at every process
-corner, met). The project's goal for the supply current, 320 uA, is open at 390.9 uA. The drawn column's own
-configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout fault and the specification's gain
-row (18.30 dB at sf on the extracted column) with the bias block drawn too. Its gain row at the four extremes of
-supply and temperature with typical, slow and fast transistors is open: at 1.08 V and 85 C the input pair works at
-the edge of saturation, and the extracted column gives 17.17 dB at tt, 17.25 dB at ff and 17.43 dB at ss against
-18 dB (19.9 to 22.2 dB at the other extremes; a run of the gain bench alone at fs, outside that row, gives
-14.72 dB there).
+corner, met), and the first reads after power-up (no error at any corner, with VBN 0.113 mV from its settled level
+2 us after the supplies at sf, against 1 mV, met). The project's goal for the supply current, 320 uA, is open at
+390.9 uA. The drawn column's own configuration, signoff/sense_column.toml, passes DRC, LVS, its planted layout
+fault and the specification's gain row (18.30 dB at sf on the extracted column) with the bias block drawn too. Its
+gain row at the four extremes of supply and temperature with typical, slow and fast transistors is open: at 1.08 V
+and 85 C the input pair works at the edge of saturation, and the extracted column gives 17.17 dB at tt, 17.25 dB at
+ff and 17.43 dB at ss against 18 dB (19.9 to 22.2 dB at the other extremes; a run of the gain bench alone at fs,
+outside that row, gives 14.72 dB there).
 
 In standby, at ff and 85 C, the leakage bench gives 28.7 nA a bit for the macro (7.35 uA). One cell beside the
 macro on supplies of its own takes 2.10 nA, so the array's 256 cells take 0.54 uA and the periphery 6.81 uA; one
@@ -177,7 +184,10 @@ the rising edge of CLK until the self-timed pulse ends, 3.6 ns after it at ss, 1
 low for at least 2.7 ns while the delay chain resets. The first read after the clock has been stopped decides like
 any other, so no read is thrown away after a restart. The first read bench (benches/first_read.sp) checks that
 read: with the column and the control block on transistors it stops the clock for 1 us after a read of the
-opposite decision, then reads +40 mV, and again for -40 mV, at the four extremes of supply and temperature.
+opposite decision, then reads +40 mV, and again for -40 mV, at the four extremes of supply and temperature. The
+start-up bench (benches/startup.sp) raises VDD and IBIAS from 0 in 10 ns and VPRE 2 ns later, writes two opposite
+words in the first two cycles after VPRE has reached its level, reads both words twice from 2 us after that, and
+compares VBN just before the first read with VBN 2 us after the last read's cycle.
 
 The trim search (rtl/trim_search.sv) is a successive approximation over all columns in five steps, the first trial
 at code 16. It keeps a trial bit while the column reads 1, samples DOUT and changes TRIM and CAL on the falling edge
