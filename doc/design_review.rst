@@ -191,8 +191,8 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Built in part: layout/sense_column.tcl draws the column, 8.0 um x 83 um, with few long fingers; Magic extracts
        116 devices against the schematic's 92, one device a finger in the interdigitated pair and mirror. The second
        floorplan brought OUT's wiring to 9.34 fF, but the extracted column's output time constant is 0.64 to 0.86
-       ns, so the line buffer's benches still run on the schematic, and the ss checkerboard on the extracted macro
-       has not been timed.
+       ns, so the line buffer's benches still run on the schematic. One ss checkerboard run with the extracted
+       column gave no error; its run time was not recorded.
      - sense_column configuration (DRC, LVS, the gain row and the layout fault); open: sense_column_layout in
        signoff/pending
    * - R18

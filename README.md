@@ -27,7 +27,7 @@ and the wordline pulse stays short.
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, from the
 benches and corners named, in the sign-off run of `.ci/run` on a clean clone of this release's circuits and
-benches, which took 35 minutes of wall time on 8 cores (2,095 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+benches, which took 47 minutes of wall time on 8 cores (2,807 s). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -20 C), ff (1.32 V, 85 C), sf (1.08 V, 85 C) and fs (1.08 V, -20 C), with VPRE at 0.85 V. The offset and split
 benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column
 and the bias block are drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are
@@ -86,32 +86,33 @@ CPU time) and the wall time from its first start to its last end, as `.ci/run` p
 
 | bench | runs | summed run time (min) | wall time (min) |
 |---|---|---|---|
-| checkerboard | 5 | 48.4 | 10.5 |
-| inverse | 5 | 47.9 | 18.5 |
-| offset | 50 | 47.1 | 6.9 |
-| split | 50 | 28.3 | 6.2 |
-| calibration | 5 | 23.5 | 5.1 |
-| words | 1 | 11.2 | 11.2 |
-| access | 5 | 11.0 | 3.2 |
-| current | 1 | 4.2 | 4.2 |
-| first_read | 20 | 3.4 | 0.7 |
-| decoder | 5 | 3.0 | 0.7 |
-| control | 5 | 2.6 | 0.7 |
-| trim_dnl | 50 | 2.1 | 0.4 |
-| snm | 201 | 1.5 | 1.9 |
-| leakage | 1 | 1.3 | 1.3 |
-| trim_sign | 5 | 0.5 | 0.2 |
+| checkerboard | 5 | 78.9 | 17.0 |
+| inverse | 5 | 73.9 | 28.1 |
+| offset | 50 | 59.3 | 8.7 |
+| split | 50 | 39.5 | 8.6 |
+| calibration | 5 | 29.9 | 6.3 |
+| startup | 5 | 22.9 | 10.0 |
+| access | 5 | 15.5 | 4.5 |
+| words | 1 | 12.6 | 12.6 |
+| current | 1 | 4.8 | 4.8 |
+| first_read | 20 | 3.7 | 0.7 |
+| decoder | 5 | 3.2 | 0.7 |
+| control | 5 | 3.0 | 0.7 |
+| trim_dnl | 50 | 2.5 | 0.5 |
+| snm | 201 | 1.7 | 2.2 |
+| leakage | 1 | 1.5 | 1.5 |
+| trim_sign | 5 | 0.7 | 0.2 |
 | write | 5 | 0.2 | 0.1 |
-| gain | 5 | 0.0 | 0.0 |
-| all | 419 | 236.2 | |
+| gain | 5 | 0.1 | 0.1 |
+| all | 424 | 353.9 | |
 
-The run took 35 minutes, within the 60-minute budget and the 45-minute aim; the sign-off of signoff/line_buffer.toml
-took 2,066 s of it and the drawn configuration (DRC, LVS, extraction, the gain and wiring benches and the layout
-fault) under a minute. The release before took 69 minutes and 439.1 summed minutes, its macro pattern runs about
-twice their summed time here (the inverse runs 105.4 minutes against 47.9). How much of that comes from the
-machine's load is not known: another clean-clone run of the same circuits, before the gain bench's node shunt,
-took 2,346 s, its checkerboard and inverse runs 71.0 and 64.1 summed minutes. The column benches run
-the macro's 10 ns cycle, and each trial starts from the idle state that the read before it left (Design failures,
+The run took 47 minutes, within the 60-minute budget but over the 45-minute aim; the sign-off of
+signoff/line_buffer.toml took 2,780 s of it and the drawn configuration (DRC, LVS, extraction, the gain and wiring
+benches and the layout fault) under a minute. The start-up bench's five runs took 22.9 summed minutes. Two earlier
+clean-clone runs of the same circuits without that bench took 2,095 and 2,551 s, with 236.2 and 292.1 summed
+minutes; the same benches took up to a third longer here (the checkerboard runs 78.9 summed minutes against 59.3),
+for a reason not known. The release before took 69 minutes and 439.1 summed minutes. The column benches run the
+macro's 10 ns cycle, and each trial starts from the idle state that the read before it left (Design failures,
 Sign-off time).
 
 ## Getting started
