@@ -99,13 +99,13 @@ The table of results, with the corner and the run that made each figure, is in t
 schematic netlists. The sense column is drawn (8.0 um x 83.0 um, 668 um2) and the bias block too
 (42.7 um x 41.2 um, 1,761 um2, most of it the 2.4 pF capacitor), both clean in DRC and LVS, but the line buffer's
 figures are still from their schematics; the drawn column's own figures are in the README. With the drawn column's
-extraction in the macro, in runs of the line buffer's benches without mismatch, reads of a 0 at ss take 4.06 ns
-against the access limit of 3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the
-least split read correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at
-1, and the supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and
-1.2 V, decide nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the
-other corners it ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the
-drawn column.
+extraction in the macro, in runs of the line buffer's benches without mismatch made apart from the sign-off run
+(the calibration bench's by hand, as the list of open items says), reads of a 0 at ss take 4.06 ns against the
+access limit of 3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the least split read
+correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the
+supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide
+nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it
+ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
 
 The wiring bench of the drawn column's configuration sums Magic's wiring capacitors of the extracted column by net
 (scripts/wiring.py). Every budget below is open.

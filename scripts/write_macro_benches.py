@@ -32,12 +32,11 @@ def pwl(levels, edges=None):
     given, the inputs start low and level k holds from PERIOD - INPUT_DELAY before edge k."""
     level = ["0", "{vdd}"]
     if edges is None:
-        points = [f"0 {level[levels[0]]}"]
         changes = [edge(cycle - 1) + INPUT_DELAY for cycle in range(len(levels))]
     else:
         levels = [0] + list(levels)
-        points = ["0 0"]
-        changes = [None] + [time - PERIOD + INPUT_DELAY for time in edges]
+        changes = [0] + [time - PERIOD + INPUT_DELAY for time in edges]
+    points = [f"0 {level[levels[0]]}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
             time = changes[cycle]
@@ -148,12 +147,13 @@ def search_lines(operations):
             "cdone done 0 10f", *(f"c{name} {name} 0 10f" for name in flags)]
 
 
-def start_state(word_of_row):
-    """Every cell starts holding the value given for it, so that each write must flip a cell."""
-    lines = ["", "* cells start from a defined state"]
+def start_state(word_of_row, level="{vdd}", comment=("cells start from a defined state",)):
+    """Every cell starts holding the value given for it, so that each write must flip a cell; its high node starts
+    at level."""
+    lines = [""] + [f"* {line}" for line in comment]
     for row in range(ROWS):
         for column, bit in enumerate(word_of_row(row)):
-            high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+            high, low = (level, "0") if bit else ("0", level)
             lines.append(f".ic v(xdut.xarray.x{row}_{column}.q)={high} v(xdut.xarray.x{row}_{column}.qb)={low}")
     return lines
 
@@ -310,12 +310,10 @@ def startup_bench():
     edges = [powered + PERIOD, powered + 2 * PERIOD] + [first + index * PERIOD for index in range(4)]
     settled = edges[-1] + PERIOD + SETTLED
     lines = ["line buffer first reads after power-up", GENERATED, ""] + fixture(cycles, edges=edges, ramp=RAMP)
-    lines += ["", "* every cell leans by 0.1 V towards a state of its own as the supply rises, the opposite of the word",
-              "* written in rows 0 and 1; an array left even would rest at mid-rail in simulation"]
-    for row in range(ROWS):
-        for column, bit in enumerate(inverse if row == 0 else word if row == 1 else checkerboard(row)):
-            high, low = ("0.1", "0") if bit else ("0", "0.1")
-            lines.append(f".ic v(xdut.xarray.x{row}_{column}.q)={high} v(xdut.xarray.x{row}_{column}.qb)={low}")
+    lean = ("every cell leans by 0.1 V towards a state of its own as the supply rises, the opposite of the word",
+            "written in rows 0 and 1; an array left even would rest at mid-rail in simulation")
+    lines += start_state(lambda row: inverse if row == 0 else word if row == 1 else checkerboard(row), level="0.1",
+                         comment=lean)
     lines += ["", "* with VPRE rising beside VDD the time step collapsed at VPRE during the ramp at tt and fs. Steps of up",
               "* to 2 ns cross the waits: against the 100 ps of the other macro benches, with the first read 1 us after",
               "* the supplies at ss, they moved VBN by 5 uV there and by 18 uV after the reads, in a third of the time"]

@@ -47,13 +47,12 @@ def test_the_committed_benches_are_the_generator_output():
         assert (ROOT / "benches" / f"{name}.sp").read_text() == text
 
 
-def start_level(deck, time):
-    """START's source level at a time in ns, from the calibration bench's PWL."""
-    points = re.search(r"(?m)^vstart start_source 0 pwl\((.*)\)$", deck)[1].split()
-    pairs = [(float(t.rstrip("n")), value) for t, value in zip(points[::2], points[1::2])]
-    level = pairs[0][1]
-    for at, value in pairs:
-        if at <= time:
+def level_at(deck, source, time):
+    """A PWL source's level at a time in ns, the last point at or before it."""
+    points = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", deck)[1].split()
+    level = points[1]
+    for at, value in zip(points[::2], points[1::2]):
+        if float(at.rstrip("n")) <= time:
             level = value
     return level
 
@@ -61,7 +60,7 @@ def start_level(deck, time):
 def test_the_search_starts_at_the_falling_edge_before_each_run_of_trials():
     deck = benches.calibration_bench()
     falls = [benches.edge(cycle) + 5.0 for cycle in range(12)]
-    started = [cycle for cycle, fall in enumerate(falls) if start_level(deck, fall) == "{vdd}"]
+    started = [cycle for cycle, fall in enumerate(falls) if level_at(deck, "vstart", fall) == "{vdd}"]
     assert started == [0, 6]
 
 
@@ -75,16 +74,6 @@ def test_each_column_code_has_its_own_port_in_the_order_of_trim():
     wrapper = (ROOT / "benches" / "trim_search_ports.sv").read_text()
     ports = re.findall(r"trim(\d+)", wrapper.split("assign")[1])
     assert ports == [str(c) for c in reversed(range(16))]
-
-
-def level_at(deck, source, time):
-    """A PWL source's level at a time in ns, the last point at or before it."""
-    points = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", deck)[1].split()
-    level = points[1]
-    for at, value in zip(points[::2], points[1::2]):
-        if float(at.rstrip("n")) <= time:
-            level = value
-    return level
 
 
 def rising_edges(deck):
@@ -102,10 +91,10 @@ def test_startup_writes_after_the_supplies_and_reads_after_the_wait():
     assert re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 10n \{vdd\}\)$", deck)
     assert f"vbn_first find v(xdut.vbn) at={first - 0.1:g}n" in deck
     word = benches.checkerboard(0)
-    for time, we, bits in ((powered + 10, "{vdd}", word), (powered + 20, "{vdd}", [1 - b for b in word]),
-                           (first, "0", None)):
+    for time, we, row, bits in ((powered + 10, "{vdd}", "0", word), (powered + 20, "{vdd}", "{vdd}", [1 - b for b in word]),
+                                (first, "0", "0", None), (first + 10, "0", "{vdd}", None)):
         assert level_at(deck, "vwe", time) == we
-        assert level_at(deck, "va0", time) == ("{vdd}" if time == powered + 20 or time == first + 10 else "0")
+        assert level_at(deck, "va0", time) == row
         if bits:
             assert [level_at(deck, f"vdin{c}", time) == "{vdd}" for c in range(benches.COLUMNS)] == [bool(b) for b in bits]
     # every input sits at 0 while the supplies rise

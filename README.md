@@ -32,12 +32,13 @@ benches, which took 47 minutes of wall time on 8 cores (2,807 s). The corners ar
 benches drive the sense column from the control block on transistors, on the macro's 10 ns cycle. The sense column
 and the bias block are drawn and clean in DRC and LVS, but the rows marked "extracted" in the specification are
 still held to their schematics, and the list of open items says so. With the drawn column's extraction in the
-macro, in runs of the line buffer's benches without mismatch, reads of a 0 at ss take 4.06 ns against the access
-limit of 3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the least split read
-correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the
-supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide
-nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it
-ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
+macro, in runs of the line buffer's benches without mismatch made apart from the sign-off run (the calibration
+bench's by hand, as the list of open items says), reads of a 0 at ss take 4.06 ns against the access limit of
+3.5 ns, no read of a 0 at ss is right at any split that the split bench tried, the least split read correctly is
+47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the supply current at
+tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide nothing, so the
+trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it ends every
+column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
