@@ -105,7 +105,8 @@ access limit of 3.5 ns, no read of a 0 at ss is right at any split that the spli
 correctly is 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the
 supply current at tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide
 nothing, so the trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it
-ends every column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
+ends every column at code 7 (ff, sf) or 3 (tt, fs). At ss the checkerboard gives no error with the drawn column at
+code 16 in every column, and fails with the codes that the trim search finds there.
 
 The wiring bench of the drawn column's configuration sums Magic's wiring capacitors of the extracted column by net
 (scripts/wiring.py). Every budget below is open.

@@ -191,8 +191,9 @@ project has built so far, and a case whose fix is not built stands in signoff/pe
      - Built in part: layout/sense_column.tcl draws the column, 8.0 um x 83 um, with few long fingers; Magic extracts
        116 devices against the schematic's 92, one device a finger in the interdigitated pair and mirror. The second
        floorplan brought OUT's wiring to 9.34 fF, but the extracted column's output time constant is 0.64 to 0.86
-       ns, so the line buffer's benches still run on the schematic. One ss checkerboard run with the extracted
-       column gave no error; its run time was not recorded.
+       ns, so the line buffer's benches still run on the schematic. At ss the checkerboard with the extracted
+       column gave no error at code 16 in every column, and 60 errors, each a 0 read as 1, at the codes that the
+       trim search finds there; that run took 20 minutes on one ngspice thread.
      - sense_column configuration (DRC, LVS, the gain row and the layout fault); open: sense_column_layout in
        signoff/pending
    * - R18

@@ -38,12 +38,13 @@ bench's by hand, as the list of open items says), reads of a 0 at ss take 4.06 n
 47.5 mV at fs, every read of the first read bench at ss, 1.32 V, -20 C leaves DOUT at 1, and the supply current at
 tt is 491.9 uA (437.2 uA on VDD alone). The calibration cycles at ss, at 27 C and 1.2 V, decide nothing, so the
 trim search leaves each column at code 16 or 0 as the word read before it; at the other corners it ends every
-column at code 7 (ff, sf) or 3 (tt, fs). The checkerboard at ss gives no error with the drawn column.
+column at code 7 (ff, sf) or 3 (tt, fs). At ss the checkerboard gives no error with the drawn column at code 16 in
+every column, and fails with the codes that the trim search finds there.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
-| Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met |
+| Checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met on the schematic column; fails at ss with the drawn column |
+| Inverse checkerboard at 100 MHz, bit errors | 0 | 0 | every corner | met on the schematic column; fails at ss with the drawn column |
 | A word of its own in every row, bit errors | 0 | 0 | tt | met |
 | Read access, clock edge to DOUT | at most 3.5 ns | 2.66 ns | ss | met on the schematic column; fails with the drawn column |
 | Minimum split read correctly after trim | at most 40 mV | 36.9 mV | ff, sample 2 | met on the schematic column; fails with the drawn column |
