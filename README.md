@@ -113,7 +113,10 @@ signoff/line_buffer.toml took 2,780 s of it and the drawn configuration (DRC, LV
 benches and the layout fault) under a minute. The start-up bench's five runs took 22.9 summed minutes. Two earlier
 clean-clone runs of the same circuits without that bench took 2,095 and 2,551 s, with 236.2 and 292.1 summed
 minutes; the same benches took up to a third longer here (the checkerboard runs 78.9 summed minutes against 59.3),
-for a reason not known. The release before took 69 minutes and 439.1 summed minutes. The column benches run the
+for a reason not known. The release before took 69 minutes and 439.1 summed minutes. Two later clean-clone runs of
+the same benches and circuits, on 2026-12-28, ran over the 60-minute budget: their sign-off took 4,074 and 4,989 s,
+with 511.9 and 638.0 summed minutes against 341.1 in the run before them (2,705 s), and each bench of more than ten
+summed minutes in that run took 1.3 to 2.1 times as long; the cause was not found. The column benches run the
 macro's 10 ns cycle, and each trial starts from the idle state that the read before it left (Design failures,
 Sign-off time).
 
